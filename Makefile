@@ -9,9 +9,9 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim stimulus logic reset test clean
 
-all: netlists
+all: netlists cosim stimulus
 
 # ------------------------------------------------------------------------------
 #  Leaf cells
@@ -26,6 +26,46 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(@D) $< >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' -e '/^\.end$$/d' $@
 	test -s $@
+
+# ------------------------------------------------------------------------------
+#  Access control for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(BUILD)/cosim/veecap_ctrl.so
+
+# vlnggen names its library after a .v source, so the .sv build is renamed
+$(BUILD)/cosim/veecap_ctrl.so: rtl/veecap_ctrl.sv rtl/veecap_ctrl_cosim.sv
+	rm -rf $(@D) && mkdir -p $(@D)
+	cp $^ $(@D)
+	cd $(@D) && ngspice vlnggen veecap_ctrl_cosim.sv veecap_ctrl.sv >vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	mv $(@D)/.so $@
+
+# ------------------------------------------------------------------------------
+#  Bench stimulus
+# ------------------------------------------------------------------------------
+
+stimulus: $(BUILD)/stimulus/.done
+
+$(BUILD)/stimulus/.done: veecap/patterns.py
+	python3 -m veecap.patterns $(@D)
+	touch $@
+
+# ------------------------------------------------------------------------------
+#  Logic bench and reset test in Icarus
+# ------------------------------------------------------------------------------
+
+logic: $(BUILD)/logic/veecap_ctrl_tb
+	vvp -n $<
+
+reset: $(BUILD)/logic/veecap_ctrl_reset_tb
+	vvp -n $<
+
+$(BUILD)/logic/%: tb/%.sv rtl/veecap_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ rtl/veecap_ctrl.sv $<
+
+test: all
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,36 @@
+* ==============================================================================
+*  access.sp   read access, bitline split and stage delays
+* ==============================================================================
+
+.param vdd=1.2 mode=0
+.param tcyc={mode > 0.5 ? 16n : 10n}
+.param tramp=20n tstart=30n tedge=100p
+
+.include harness.spice
+.include ../build/stimulus/access.sp
+
+.tran 10p {tstart+ncycles*tcyc}
+
+.control
+save v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) v(xdut.START)
++ v(xdut.xcore.WL15) v(xdut.xcore.RWL) v(xdut.xcore.SAE)
++ v(xdut.xcore.BL3) v(xdut.xcore.BLB3) v(xdut.xcore.BL7) v(xdut.xcore.BLB7)
++ v(xdut.xcore.BL11) v(xdut.xcore.BLB11) v(xdut.xcore.BL15) v(xdut.xcore.BLB15)
+run
+set wr_singlescale
+set wr_vecnames
+let start = v(xdut.START)
+let wl15 = v(xdut.xcore.WL15)
+let rwl = v(xdut.xcore.RWL)
+let sae = v(xdut.xcore.SAE)
+let bl3 = v(xdut.xcore.BL3)
+let blb3 = v(xdut.xcore.BLB3)
+let bl7 = v(xdut.xcore.BL7)
+let blb7 = v(xdut.xcore.BLB7)
+let bl11 = v(xdut.xcore.BL11)
+let blb11 = v(xdut.xcore.BLB11)
+let bl15 = v(xdut.xcore.BL15)
+let blb15 = v(xdut.xcore.BLB15)
+wrdata access.txt v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) start wl15 rwl sae
++ bl3 blb3 bl7 blb7 bl11 blb11 bl15 blb15
+.endc

@@ -1,0 +1,32 @@
+* ==============================================================================
+*  energy.sp   supply energy of one read access
+* ==============================================================================
+
+.param vdd=1.2 mode=0
+.param tcyc={mode > 0.5 ? 16n : 10n}
+.param tramp=20n tstart=30n tedge=100p
+
+.include harness.spice
+.include ../build/stimulus/energy.sp
+
+.tran 10p {tstart+ncycles*tcyc}
+
+.control
+save v(VDD) i(vdd) v(TCYC) v(TSTART) v(xdut.xcore.WL5)
++ v(xdut.xcore.BL1) v(xdut.xcore.BLB1) v(xdut.xcore.BL5) v(xdut.xcore.BLB5)
++ v(xdut.xcore.BL9) v(xdut.xcore.BLB9) v(xdut.xcore.BL13) v(xdut.xcore.BLB13)
+run
+set wr_singlescale
+set wr_vecnames
+let ivdd = i(vdd)
+let wl5 = v(xdut.xcore.WL5)
+let bl1 = v(xdut.xcore.BL1)
+let blb1 = v(xdut.xcore.BLB1)
+let bl5 = v(xdut.xcore.BL5)
+let blb5 = v(xdut.xcore.BLB5)
+let bl9 = v(xdut.xcore.BL9)
+let blb9 = v(xdut.xcore.BLB9)
+let bl13 = v(xdut.xcore.BL13)
+let blb13 = v(xdut.xcore.BLB13)
+wrdata energy.txt v(VDD) ivdd v(TCYC) v(TSTART) wl5 bl1 blb1 bl5 blb5 bl9 blb9 bl13 blb13
+.endc

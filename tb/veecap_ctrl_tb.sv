@@ -1,0 +1,103 @@
+// =============================================================================
+//  veecap_ctrl_tb.sv   self-checking bench of the access control
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module veecap_ctrl_tb;
+
+    logic       ce = 0, csb = 1, web = 1, oeb = 1, mode = 0, done = 0;
+    logic [5:0] addr = 0;
+    logic [3:0] din = 0;
+    logic       start, we, mode_r, oe;
+    logic [3:0] row_addr, write_data;
+    logic [1:0] col_addr;
+    integer     failures = 0;
+    integer     accesses = 0;
+    logic       powering_up = 1;
+
+    veecap_ctrl dut (.*);
+
+    // Timing block stand-in
+
+    // DONE pulses 3 ns after START rises and stays up until START is low,
+    // as the transistor timing block does. A START that powers up set is
+    // no edge, so it gets no DONE and only a deselected CE edge clears it.
+    always @(posedge start) begin
+        if (!powering_up) begin
+            #3 done = 1;
+            wait (!start);
+            #0.5 done = 0;
+            accesses = accesses + 1;
+        end
+    end
+
+    // Checks
+
+    task automatic expect_equal(input string what, input logic [7:0] seen, input logic [7:0] wanted);
+        if (seen !== wanted) begin
+            failures = failures + 1;
+            $display("FAIL %0t: %s is %b, not %b", $time, what, seen, wanted);
+        end
+    endtask
+
+    task automatic cycle(input logic select, input logic write, input logic [5:0] address,
+                         input logic [3:0] data, input logic fast_mode);
+        logic margin;
+        margin = !fast_mode;
+        csb = !select; web = !write; addr = address; din = data; mode = margin;
+        #5 ce = 1;
+        #0.1;
+        expect_equal("start", start, select);
+        if (select) begin
+            expect_equal("we", we, write);
+            expect_equal("row_addr", row_addr, address[5:2]);
+            expect_equal("col_addr", col_addr, address[1:0]);
+            expect_equal("mode_r", mode_r, margin);
+            if (write)
+                expect_equal("write_data", write_data, data);
+        end else begin
+            expect_equal("we", we, 0);
+        end
+        #4.9 ce = 0;
+        expect_equal("start at the falling edge", start, 0);
+        expect_equal("done at the falling edge", done, 0);
+    endtask
+
+    initial begin
+        // Every power-up state of the sequencing flop, then accesses
+        for (int state = 0; state < 2; state++) begin
+            powering_up = 1;
+            dut.start = state[0];
+            #1 powering_up = 0;
+            cycle(0, 0, 0, 0, 1);
+            expect_equal("start after a deselected edge", start, 0);
+            cycle(1, 1, 6'h2A, 4'h5, 1);
+            cycle(1, 0, 6'h15, 4'h0, 0);
+            cycle(0, 1, 6'h3F, 4'hF, 1);
+            cycle(1, 0, 6'h3F, 4'h0, 1);
+        end
+
+        // Output enable acts at once
+        oeb = 1; #0.1 expect_equal("oe with OEB high", oe, 0);
+        oeb = 0; #0.1 expect_equal("oe with OEB low", oe, 1);
+
+        // DONE clears START without a CE edge
+        csb = 0; web = 1;
+        #5 ce = 1;
+        #0.1 expect_equal("start", start, 1);
+        #3.2 expect_equal("start cleared by done", start, 0);
+        #1.7 ce = 0;
+
+        // A second access right after the first gets its own START
+        #5 ce = 1;
+        #0.1 expect_equal("second start", start, 1);
+        #4.9 ce = 0;
+        #10;
+        expect_equal("accesses served", accesses[7:0], 8'd8);
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,132 @@
+# ==============================================================================
+#  test_access.py   access, write and energy scripts on known waveforms
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from veecap import access, energy, patterns, waves, write
+
+VDD, TCYC, TSTART, STEP = 1.2, 10e-9, 30e-9, 5e-12
+
+
+def edge(time, moment, rising=True, width=40e-12):
+    """A linear edge whose 50% point is at moment."""
+    ramp = np.clip((time - moment) / width + 0.5, 0, 1)
+    return VDD * (ramp if rising else 1 - ramp)
+
+
+def base(cycles):
+    time = np.arange(0, TSTART + len(cycles) * TCYC, STEP)
+    return time, {"time": time, "vdd": np.full_like(time, VDD), "tcyc": np.full_like(time, TCYC),
+                  "tstart": np.full_like(time, TSTART)}
+
+
+def access_table(cycles, write_sense_first=True, q_toggles=True):
+    time, table = base(cycles)
+    read = max(i for i, c in enumerate(cycles) if c.op == "read")
+    clock = TSTART + read * TCYC
+    ce = np.zeros_like(time)
+    for index in range(len(cycles)):
+        ce += edge(time, TSTART + index * TCYC) - edge(time, TSTART + (index + 0.5) * TCYC)
+    table["ce"] = ce
+    table["start"] = edge(time, clock + 1.0e-9) - edge(time, clock + 3e-9)
+    table["wl15"] = edge(time, clock + 1.5e-9) - edge(time, clock + 2e-9)
+    table["rwl"] = edge(time, clock + 1.52e-9) - edge(time, clock + 2e-9)
+    table["sae"] = edge(time, clock + 1.9e-9) - edge(time, clock + 3.2e-9)
+    if write_sense_first:
+        # SAE also fires in the write before, with full-swing lines
+        table["sae"] += edge(time, clock - 2 * TCYC + 1.9e-9) - edge(time, clock - 2 * TCYC + 3e-9)
+    for column in range(16):
+        table[f"bl{column}"] = np.full_like(time, VDD)
+        droop = np.clip((time - (clock + 1.5e-9)) / 0.4e-9, 0, 1) * (0.15 if column == 3 else 0.12)
+        table[f"blb{column}"] = VDD - droop * (time < clock + 2e-9) - 0.15 * (time >= clock + 2e-9) * (column == 3)
+        table[f"bl{column}"][(time > clock - 2 * TCYC) & (time < clock - TCYC)] = 0.0
+    old, new = patterns.access()[read - 1], patterns.access()[read]
+    for bit in range(4):
+        was, now = 0xA >> bit & 1, 0x5 >> bit & 1
+        q = np.full_like(time, VDD * was)
+        if q_toggles:
+            q = edge(time, clock + 2.3e-9 + bit * 0.1e-9, rising=bool(now))
+        table[f"q{bit}"] = q
+    return table
+
+
+def test_access_picks_the_read_sense_edge():
+    figures = access.measure_table(access_table(patterns.access()), patterns.access())
+    assert figures["access_ns"] == pytest.approx(2.6, abs=0.01)
+    assert figures["ce_to_start_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["wl_to_sae_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["split_mv"] == pytest.approx(120, abs=2)
+    assert figures["split_max_mv"] == pytest.approx(150, abs=2)
+    assert figures["skew_ps"] == pytest.approx(20, abs=2)
+
+
+def test_skew_sign_follows_the_replica():
+    table = access_table(patterns.access())
+    table["wl15"], table["rwl"] = table["rwl"], table["wl15"]
+    assert access.measure_table(table, patterns.access())["skew_ps"] == pytest.approx(-20, abs=2)
+
+
+def test_access_fails_when_q_does_not_toggle():
+    with pytest.raises(waves.WaveError):
+        access.measure_table(access_table(patterns.access(), q_toggles=False), patterns.access())
+
+
+def write_table(cycles, flip_at=1.0e-9, release=(2.0e-9, 2.3e-9, 2.6e-9)):
+    time, table = base(cycles)
+    index = max(i for i, c in enumerate(cycles) if c.op == "write")
+    begin = TSTART + index * TCYC
+    table["wl15"] = edge(time, begin + 1e-9) - edge(time, begin + 1e-9 + release[0])
+    table["wen"] = edge(time, begin + 0.9e-9) - edge(time, begin + 1e-9 + release[1])
+    table["pchb"] = edge(time, begin + 0.8e-9) - edge(time, begin + 1e-9 + release[2])
+    for column in (3, 7, 11, 15):
+        moment = begin + 1e-9 + flip_at * (1 + (column == 11))
+        table[f"q{column}"] = edge(time, moment, rising=False, width=200e-12)
+        table[f"qb{column}"] = edge(time, moment, rising=True, width=200e-12)
+    return table
+
+
+def test_write_margin_takes_the_slowest_cell_and_earliest_release():
+    cycles = patterns.write_opposite()
+    figures = write.measure_table(write_table(cycles, flip_at=0.6e-9), cycles)
+    # slowest cell at 1.2 ns plus 80 ps to within 10%, earliest release the wordline at 2.0 ns
+    assert figures["flip_ps"] == pytest.approx(1280, abs=5)
+    assert figures["write_margin_ps"] == pytest.approx(720, abs=5)
+    assert figures["wl_pulse_ps"] == pytest.approx(2000, abs=5)
+
+
+def test_write_margin_with_precharge_first():
+    cycles = patterns.write_opposite()
+    figures = write.measure_table(write_table(cycles, flip_at=0.6e-9, release=(2.0e-9, 2.3e-9, 1.5e-9)), cycles)
+    assert figures["write_margin_ps"] == pytest.approx(220, abs=5)
+    assert figures["release_order_ps"] < 0
+
+
+def test_write_margin_negative_when_late():
+    cycles = patterns.write_opposite()
+    assert write.measure_table(write_table(cycles, flip_at=1.5e-9), cycles)["write_margin_ps"] < 0
+
+
+def test_cell_that_does_not_flip_fails():
+    cycles = patterns.write_opposite()
+    table = write_table(cycles)
+    table["q7"][:] = VDD
+    with pytest.raises(waves.WaveError):
+        write.measure_table(table, cycles)
+
+
+def test_read_energy_of_known_current():
+    cycles = patterns.energy()
+    time, table = base(cycles)
+    index = max(i for i, c in enumerate(cycles) if c.op == "read")
+    begin = TSTART + index * TCYC
+    # 1 mA for 1 ns inside the cycle and 2 mA for 1 ns in the cycle before: 1.2 pJ
+    table["ivdd"] = -1e-3 * ((time >= begin + 2e-9) & (time < begin + 3e-9)) - 2e-3 * ((time >= begin - 5e-9) & (time < begin - 4e-9))
+    table["wl5"] = edge(time, begin + 1e-9) - edge(time, begin + 1.6e-9)
+    for column in range(16):
+        table[f"bl{column}"] = np.full_like(time, VDD)
+        table[f"blb{column}"] = np.full_like(time, VDD - 0.2 * (column == 5))
+    figures = energy.measure_table(table, cycles)
+    assert figures["read_pj"] == pytest.approx(1.2, rel=0.02)
+    assert figures["bitline_swing_mv"] == pytest.approx(200, abs=1)

@@ -1,0 +1,60 @@
+# ==============================================================================
+#  access.py   post script of the access bench
+# ==============================================================================
+
+from . import patterns, waves
+from .function import timing, vector
+
+
+def selected_columns(addr):
+    return [4 * bit + (addr & 3) for bit in range(4)]
+
+
+def measure_table(table, cycles):
+    """Read access, split and stage delays of the last read of the sequence."""
+    time, supply = table["time"], vector(table, "vdd")
+    tcyc, tstart = timing(table)
+    index = max(number for number, cycle in enumerate(cycles) if cycle.op == "read")
+    addr = cycles[index].addr
+    begin, end = tstart + (index - 0.25) * tcyc, tstart + (index + 1) * tcyc
+    rail = waves.at(time, supply, tstart + index * tcyc)
+    half = 0.5 * rail
+
+    def edge(name, rising=True, after=None):
+        found = waves.first_crossing(time, vector(table, name), half, rising, begin if after is None else after, end)
+        if found is None:
+            raise waves.WaveError(f"{name} does not {'rise' if rising else 'fall'} through half the supply in the last read")
+        return found
+
+    clock = edge("ce")
+    start = edge("start", after=clock)
+    wordline = edge(f"wl{addr >> 2}", after=clock)
+    replica = edge("rwl", after=clock)
+    sense = edge("sae", after=clock)
+    outputs = []
+    for bit in range(4):
+        q = vector(table, f"q{bit}")
+        found = waves.last_crossing(time, q, half, not waves.at(time, q, clock) > half, clock, end)
+        if found is None:
+            raise waves.WaveError(f"Q{bit} does not toggle in the last read")
+        outputs.append(found)
+    splits = [abs(waves.at(time, vector(table, f"bl{column}"), sense) - waves.at(time, vector(table, f"blb{column}"), sense))
+              for column in selected_columns(addr)]
+    return {
+        "access_ns": (max(outputs) - clock) * 1e9,
+        "split_mv": min(splits) * 1e3,
+        "split_max_mv": max(splits) * 1e3,
+        "skew_ps": (replica - wordline) * 1e12,
+        "ce_to_start_ns": (start - clock) * 1e9,
+        "start_to_wl_ns": (wordline - start) * 1e9,
+        "wl_to_sae_ns": (sense - wordline) * 1e9,
+        "sae_to_q_ns": (max(outputs) - sense) * 1e9,
+    }
+
+
+def measure(folder):
+    return measure_table(waves.read(folder / "access.txt"), patterns.access())
+
+
+if __name__ == "__main__":
+    waves.main(measure)
