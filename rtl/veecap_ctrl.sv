@@ -40,12 +40,22 @@ module veecap_ctrl (
     // START rises at a selected edge and is cleared at once by the timing
     // block's DONE pulse. A deselected edge loads the idle value, so a
     // flop that powers up set is cleared by the first such edge.
+    logic start_q;
+
     always_ff @(posedge ce or posedge done) begin
         if (done)
-            start <= 1'b0;
+            start_q <= 1'b0;
         else
-            start <= ~csb;
+            start_q <= ~csb;
     end
+
+    // START is held back by a kit delay cell, so that at every corner it
+    // reaches the timing block after the address and data it enables.
+`ifdef SYNTHESIS
+    sg13g2_dlygate4sd3_1 start_delay (.X(start), .A(start_q));
+`else
+    assign start = start_q;
+`endif
 
     // Output enable
 

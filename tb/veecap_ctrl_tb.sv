@@ -68,7 +68,7 @@ module veecap_ctrl_tb;
         // Every power-up state of the sequencing flop, then accesses
         for (int state = 0; state < 2; state++) begin
             powering_up = 1;
-            dut.start = state[0];
+            dut.start_q = state[0];
             #1 powering_up = 0;
             cycle(0, 0, 0, 0, 1);
             expect_equal("start after a deselected edge", start, 0);

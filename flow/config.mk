@@ -1,0 +1,30 @@
+# ==============================================================================
+#  config.mk   OpenROAD flow settings of the access control
+# ==============================================================================
+
+export DESIGN_NAME     = veecap_ctrl
+export DESIGN_NICKNAME = veecap_ctrl
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/veecap_ctrl.sv
+export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Both corners are repaired, so hold holds at the fast one too
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# Fanout limit of the kit's Liberty binds the clock tree
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# The kit's power ring wants a core of 100 um, 20 um inside the die
+export DIE_AREA         = 0 0 140 140
+export CORE_AREA        = 20 20 120 120
+export PLACE_DENSITY    = 0.65
+export USE_FILL         = 1
+export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
+export OR_SEED          = 1
+
+# The START delay cell is a buffer to the resizer, which would remove it
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep.tcl
