@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim stimulus logic reset test clean
+.PHONY: all netlists cosim stimulus logic reset test check clean
 
 all: netlists cosim stimulus
 
@@ -64,8 +64,17 @@ $(BUILD)/logic/%: tb/%.sv rtl/veecap_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/veecap_ctrl.sv $<
 
+# ------------------------------------------------------------------------------
+#  Tests and sign-off
+# ------------------------------------------------------------------------------
+
 test: all
 	python3 -m pytest -q tests
+
+# Only SIGNOFF PASS is signed off; the open rows are printed after the run
+check: test
+	@status=0; signoff run signoff/veecap.toml || status=$$?; \
+	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -4,12 +4,12 @@
 
 .param vdd=1.2 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-.param tramp=20n tstart=30n tedge=100p
+.param tramp=200n tstart=210n tedge=100p
 
 .include harness.spice
 .include ../build/stimulus/invariants.sp
 
-.tran 20p {tstart+ncycles*tcyc}
+.tran 100p {tstart+ncycles*tcyc} 0 1n
 
 .control
 save v(VDD) v(CE) v(OEB) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART)

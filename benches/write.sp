@@ -4,12 +4,12 @@
 
 .param vdd=1.08 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-.param tramp=20n tstart=30n tedge=100p
+.param tramp=10n tstart=15n tedge=100p
 
 .include harness.spice
 .include ../build/stimulus/write.sp
 
-.tran 10p {tstart+ncycles*tcyc}
+.tran 100p {tstart+ncycles*tcyc} 0 1n
 
 .control
 save v(VDD) v(TCYC) v(TSTART) v(xdut.xcore.WL15) v(xdut.xcore.WEN) v(xdut.xcore.PCHB)

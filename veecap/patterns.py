@@ -67,22 +67,22 @@ def checker_data(addr):
 
 
 def checkerboard():
-    return [idle(), idle()] + [write(addr, checker_data(addr)) for addr in range(WORDS)] + [read(addr) for addr in range(WORDS)]
+    return [idle()] + [write(addr, checker_data(addr)) for addr in range(WORDS)] + [read(addr) for addr in range(WORDS)]
 
 
 def access():
     """Write P and not P, read not P, then read P, so every Q bit toggles at the last read."""
-    return [idle(), idle(), write(0x3F, 0x5), write(0x00, 0xA), read(0x00), read(0x3F), idle()]
+    return [idle(), write(0x3F, 0x5), write(0x00, 0xA), read(0x00), read(0x3F), idle()]
 
 
 def write_opposite():
     """A cell written 1 and then 0, then read back."""
-    return [idle(), idle(), write(0x3F, 0xF), write(0x3F, 0x0), read(0x3F), idle()]
+    return [idle(), write(0x3F, 0xF), write(0x3F, 0x0), read(0x3F), idle()]
 
 
 def energy():
-    """The read of the fifth cycle is the one integrated."""
-    return [idle(), idle(), write(0x15, 0x5), read(0x2A), read(0x15), idle()]
+    """The last read is the one integrated."""
+    return [idle(), write(0x15, 0x5), read(0x2A), read(0x15), idle()]
 
 
 SEQUENCES = {"invariants": invariants, "checkerboard": checkerboard, "access": access,

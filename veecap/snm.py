@@ -76,8 +76,18 @@ def lobes(q_in, q_out, qb_in, qb_out):
     c = np.linspace(low, high, GRID)
     side = np.interp(c, c_qb, x_qb) - np.interp(c, c_q, x_q)
 
-    # Q low and QB high lies at negative c, where the QB curve is to the right
-    return float(side.max()), float((-side).max())
+    # The lobe holding Q = 0 lies at lower c, where the QB curve is to the right.
+    # The metastable point is where side turns from positive to negative, and
+    # it splits the two lobes. A monostable cell has no such point, so its one
+    # crossing splits the plane and both lobes come out as zero or below.
+    positive = side > 0
+    falling = np.flatnonzero(positive[:-1] & ~positive[1:]) + 1
+    if not falling.size:
+        falling = np.flatnonzero(positive[:-1] != positive[1:]) + 1
+    if not falling.size:
+        raise CurveError("the two curves never cross")
+    middle = falling[np.argmin(np.abs(c[falling]))]
+    return float(side[:middle + 1].max()), float((-side[middle:]).max())
 
 
 def main(argv=None):

@@ -1,0 +1,80 @@
+.. ==============================================================================
+..  failures.rst   design failures met and their fixes
+.. ==============================================================================
+
+Design failures
+===============
+
+Each failure met while the macro was built is listed here with its cause and
+its fix.
+
+1. Bit cell and array
+---------------------
+
+**Critical charge search never bracketed.** The qcrit bench saw every strike
+as unflipped. The control language does not take ``<`` as a comparison inside
+``let``, so the flip flag held the voltage difference itself. The bench uses
+``lt`` and ``gt``.
+
+**Read current overstated during sizing.** A sizing script took the figure
+``TNOM = 27`` from the log as the read current. It now reads the named vector.
+
+**Monostable cell reported a margin.** The first lobe split of the SNM script
+gave a positive margin for a cell with one stable state. The lobes are now
+split where the side of the square changes sign, so a monostable cell reports
+zero or less, and a test covers it.
+
+**Long pull-up slowed the write.** A pull-up of 0.25 um length made the
+sf_cold flip slower (948 ps against 753 ps), because the node going high must
+lift the coupling capacitor through the pull-up. The pull-up stays at minimum
+length.
+
+2. Column periphery
+-------------------
+
+**StrongARM offset of 34 mV.** With the data lines near VDD the input pair of
+a single-tail StrongARM went into triode as soon as the latch conducted, so the
+latch NMOS set the offset. A double-tail latch with a weak first tail and
+3/0.4 um inputs brought the offset sigma to 12 mV, at the cost of sense time
+(0.29 ns at ss_hot against 0.13 ns).
+
+**Offset from the output latch.** The out_latch loaded OUT and OUTB unequally
+with its stored state, which added 13 mV of systematic offset. The stacks were
+reordered so that the devices gated by OUT and OUTB sit at VDD, and the
+double-tail output inverters isolate the latch. The offset left is 0.02 mV.
+
+**Slow output path.** The first output latch took 0.49 ns from LOAD to Q at
+ss_hot, because one node rose only through its keeper. Complementary PMOS
+stacks and a single NOR3 output (MB, OEN, OEB) bring it to 0.33 ns.
+
+**Push-pull write driver gave nothing.** Driving the high data line as well
+left the sf_cold flip unchanged (1037 against 1039 ps), since the cell's own
+pull-up sets the rising node. The driver pulls down only.
+
+3. Access control and its benches
+---------------------------------
+
+**d_cosim vectors reversed.** In a trial deck the control saw CE as DONE. The
+first node of a d_cosim vector is its most significant bit, so the macro lists
+its vectors from the top bit down.
+
+**One nanosecond too much from CE to START.** The adc_bridge delays its output
+by 1 ns unless told otherwise. The pin bridge sets 10 ps.
+
+**START delay cell removed by the flow.** The resizer took the kit delay cell
+on START for a buffer and removed it, so START arrived with the address. The
+cell is marked dont_touch before floorplanning.
+
+**Power grid failed on a small core.** The kit's power ring does not fit a
+core under 100 um. The control's die is 140 um square with a 100 um core.
+
+4. Simulation cost
+------------------
+
+**Whole-macro run timed out.** The first access run did not finish in 10
+minutes, at about 20 ms a Newton iteration for some 2,500 PSP transistors.
+With a 10 ps step bound and reltol of 1e-4 it took 70 time points a
+nanosecond. The whole-macro benches now run at reltol 1e-3 and a charge
+tolerance of 1e-13 C, with a 100 to 200 ps step bound, which halves the time
+points again. Against the tighter setting the access time moved by 1.7%. The
+cell benches keep reltol 1e-4.

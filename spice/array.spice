@@ -1,0 +1,369 @@
+* ==============================================================================
+*  array.spice   16 x 16 bit cells and replica column
+* ==============================================================================
+
+.subckt array
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ RWL RBL VDD VSS
+
+* ------------------------------------------------------------------------------
+*  Bit cells, row r and column c
+* ------------------------------------------------------------------------------
+
+Xcell_0_0  BL0  BLB0  WL0  VDD VSS bitcell
+Xcell_0_1  BL1  BLB1  WL0  VDD VSS bitcell
+Xcell_0_2  BL2  BLB2  WL0  VDD VSS bitcell
+Xcell_0_3  BL3  BLB3  WL0  VDD VSS bitcell
+Xcell_0_4  BL4  BLB4  WL0  VDD VSS bitcell
+Xcell_0_5  BL5  BLB5  WL0  VDD VSS bitcell
+Xcell_0_6  BL6  BLB6  WL0  VDD VSS bitcell
+Xcell_0_7  BL7  BLB7  WL0  VDD VSS bitcell
+Xcell_0_8  BL8  BLB8  WL0  VDD VSS bitcell
+Xcell_0_9  BL9  BLB9  WL0  VDD VSS bitcell
+Xcell_0_10 BL10 BLB10 WL0  VDD VSS bitcell
+Xcell_0_11 BL11 BLB11 WL0  VDD VSS bitcell
+Xcell_0_12 BL12 BLB12 WL0  VDD VSS bitcell
+Xcell_0_13 BL13 BLB13 WL0  VDD VSS bitcell
+Xcell_0_14 BL14 BLB14 WL0  VDD VSS bitcell
+Xcell_0_15 BL15 BLB15 WL0  VDD VSS bitcell
+
+Xcell_1_0  BL0  BLB0  WL1  VDD VSS bitcell
+Xcell_1_1  BL1  BLB1  WL1  VDD VSS bitcell
+Xcell_1_2  BL2  BLB2  WL1  VDD VSS bitcell
+Xcell_1_3  BL3  BLB3  WL1  VDD VSS bitcell
+Xcell_1_4  BL4  BLB4  WL1  VDD VSS bitcell
+Xcell_1_5  BL5  BLB5  WL1  VDD VSS bitcell
+Xcell_1_6  BL6  BLB6  WL1  VDD VSS bitcell
+Xcell_1_7  BL7  BLB7  WL1  VDD VSS bitcell
+Xcell_1_8  BL8  BLB8  WL1  VDD VSS bitcell
+Xcell_1_9  BL9  BLB9  WL1  VDD VSS bitcell
+Xcell_1_10 BL10 BLB10 WL1  VDD VSS bitcell
+Xcell_1_11 BL11 BLB11 WL1  VDD VSS bitcell
+Xcell_1_12 BL12 BLB12 WL1  VDD VSS bitcell
+Xcell_1_13 BL13 BLB13 WL1  VDD VSS bitcell
+Xcell_1_14 BL14 BLB14 WL1  VDD VSS bitcell
+Xcell_1_15 BL15 BLB15 WL1  VDD VSS bitcell
+
+Xcell_2_0  BL0  BLB0  WL2  VDD VSS bitcell
+Xcell_2_1  BL1  BLB1  WL2  VDD VSS bitcell
+Xcell_2_2  BL2  BLB2  WL2  VDD VSS bitcell
+Xcell_2_3  BL3  BLB3  WL2  VDD VSS bitcell
+Xcell_2_4  BL4  BLB4  WL2  VDD VSS bitcell
+Xcell_2_5  BL5  BLB5  WL2  VDD VSS bitcell
+Xcell_2_6  BL6  BLB6  WL2  VDD VSS bitcell
+Xcell_2_7  BL7  BLB7  WL2  VDD VSS bitcell
+Xcell_2_8  BL8  BLB8  WL2  VDD VSS bitcell
+Xcell_2_9  BL9  BLB9  WL2  VDD VSS bitcell
+Xcell_2_10 BL10 BLB10 WL2  VDD VSS bitcell
+Xcell_2_11 BL11 BLB11 WL2  VDD VSS bitcell
+Xcell_2_12 BL12 BLB12 WL2  VDD VSS bitcell
+Xcell_2_13 BL13 BLB13 WL2  VDD VSS bitcell
+Xcell_2_14 BL14 BLB14 WL2  VDD VSS bitcell
+Xcell_2_15 BL15 BLB15 WL2  VDD VSS bitcell
+
+Xcell_3_0  BL0  BLB0  WL3  VDD VSS bitcell
+Xcell_3_1  BL1  BLB1  WL3  VDD VSS bitcell
+Xcell_3_2  BL2  BLB2  WL3  VDD VSS bitcell
+Xcell_3_3  BL3  BLB3  WL3  VDD VSS bitcell
+Xcell_3_4  BL4  BLB4  WL3  VDD VSS bitcell
+Xcell_3_5  BL5  BLB5  WL3  VDD VSS bitcell
+Xcell_3_6  BL6  BLB6  WL3  VDD VSS bitcell
+Xcell_3_7  BL7  BLB7  WL3  VDD VSS bitcell
+Xcell_3_8  BL8  BLB8  WL3  VDD VSS bitcell
+Xcell_3_9  BL9  BLB9  WL3  VDD VSS bitcell
+Xcell_3_10 BL10 BLB10 WL3  VDD VSS bitcell
+Xcell_3_11 BL11 BLB11 WL3  VDD VSS bitcell
+Xcell_3_12 BL12 BLB12 WL3  VDD VSS bitcell
+Xcell_3_13 BL13 BLB13 WL3  VDD VSS bitcell
+Xcell_3_14 BL14 BLB14 WL3  VDD VSS bitcell
+Xcell_3_15 BL15 BLB15 WL3  VDD VSS bitcell
+
+Xcell_4_0  BL0  BLB0  WL4  VDD VSS bitcell
+Xcell_4_1  BL1  BLB1  WL4  VDD VSS bitcell
+Xcell_4_2  BL2  BLB2  WL4  VDD VSS bitcell
+Xcell_4_3  BL3  BLB3  WL4  VDD VSS bitcell
+Xcell_4_4  BL4  BLB4  WL4  VDD VSS bitcell
+Xcell_4_5  BL5  BLB5  WL4  VDD VSS bitcell
+Xcell_4_6  BL6  BLB6  WL4  VDD VSS bitcell
+Xcell_4_7  BL7  BLB7  WL4  VDD VSS bitcell
+Xcell_4_8  BL8  BLB8  WL4  VDD VSS bitcell
+Xcell_4_9  BL9  BLB9  WL4  VDD VSS bitcell
+Xcell_4_10 BL10 BLB10 WL4  VDD VSS bitcell
+Xcell_4_11 BL11 BLB11 WL4  VDD VSS bitcell
+Xcell_4_12 BL12 BLB12 WL4  VDD VSS bitcell
+Xcell_4_13 BL13 BLB13 WL4  VDD VSS bitcell
+Xcell_4_14 BL14 BLB14 WL4  VDD VSS bitcell
+Xcell_4_15 BL15 BLB15 WL4  VDD VSS bitcell
+
+Xcell_5_0  BL0  BLB0  WL5  VDD VSS bitcell
+Xcell_5_1  BL1  BLB1  WL5  VDD VSS bitcell
+Xcell_5_2  BL2  BLB2  WL5  VDD VSS bitcell
+Xcell_5_3  BL3  BLB3  WL5  VDD VSS bitcell
+Xcell_5_4  BL4  BLB4  WL5  VDD VSS bitcell
+Xcell_5_5  BL5  BLB5  WL5  VDD VSS bitcell
+Xcell_5_6  BL6  BLB6  WL5  VDD VSS bitcell
+Xcell_5_7  BL7  BLB7  WL5  VDD VSS bitcell
+Xcell_5_8  BL8  BLB8  WL5  VDD VSS bitcell
+Xcell_5_9  BL9  BLB9  WL5  VDD VSS bitcell
+Xcell_5_10 BL10 BLB10 WL5  VDD VSS bitcell
+Xcell_5_11 BL11 BLB11 WL5  VDD VSS bitcell
+Xcell_5_12 BL12 BLB12 WL5  VDD VSS bitcell
+Xcell_5_13 BL13 BLB13 WL5  VDD VSS bitcell
+Xcell_5_14 BL14 BLB14 WL5  VDD VSS bitcell
+Xcell_5_15 BL15 BLB15 WL5  VDD VSS bitcell
+
+Xcell_6_0  BL0  BLB0  WL6  VDD VSS bitcell
+Xcell_6_1  BL1  BLB1  WL6  VDD VSS bitcell
+Xcell_6_2  BL2  BLB2  WL6  VDD VSS bitcell
+Xcell_6_3  BL3  BLB3  WL6  VDD VSS bitcell
+Xcell_6_4  BL4  BLB4  WL6  VDD VSS bitcell
+Xcell_6_5  BL5  BLB5  WL6  VDD VSS bitcell
+Xcell_6_6  BL6  BLB6  WL6  VDD VSS bitcell
+Xcell_6_7  BL7  BLB7  WL6  VDD VSS bitcell
+Xcell_6_8  BL8  BLB8  WL6  VDD VSS bitcell
+Xcell_6_9  BL9  BLB9  WL6  VDD VSS bitcell
+Xcell_6_10 BL10 BLB10 WL6  VDD VSS bitcell
+Xcell_6_11 BL11 BLB11 WL6  VDD VSS bitcell
+Xcell_6_12 BL12 BLB12 WL6  VDD VSS bitcell
+Xcell_6_13 BL13 BLB13 WL6  VDD VSS bitcell
+Xcell_6_14 BL14 BLB14 WL6  VDD VSS bitcell
+Xcell_6_15 BL15 BLB15 WL6  VDD VSS bitcell
+
+Xcell_7_0  BL0  BLB0  WL7  VDD VSS bitcell
+Xcell_7_1  BL1  BLB1  WL7  VDD VSS bitcell
+Xcell_7_2  BL2  BLB2  WL7  VDD VSS bitcell
+Xcell_7_3  BL3  BLB3  WL7  VDD VSS bitcell
+Xcell_7_4  BL4  BLB4  WL7  VDD VSS bitcell
+Xcell_7_5  BL5  BLB5  WL7  VDD VSS bitcell
+Xcell_7_6  BL6  BLB6  WL7  VDD VSS bitcell
+Xcell_7_7  BL7  BLB7  WL7  VDD VSS bitcell
+Xcell_7_8  BL8  BLB8  WL7  VDD VSS bitcell
+Xcell_7_9  BL9  BLB9  WL7  VDD VSS bitcell
+Xcell_7_10 BL10 BLB10 WL7  VDD VSS bitcell
+Xcell_7_11 BL11 BLB11 WL7  VDD VSS bitcell
+Xcell_7_12 BL12 BLB12 WL7  VDD VSS bitcell
+Xcell_7_13 BL13 BLB13 WL7  VDD VSS bitcell
+Xcell_7_14 BL14 BLB14 WL7  VDD VSS bitcell
+Xcell_7_15 BL15 BLB15 WL7  VDD VSS bitcell
+
+Xcell_8_0  BL0  BLB0  WL8  VDD VSS bitcell
+Xcell_8_1  BL1  BLB1  WL8  VDD VSS bitcell
+Xcell_8_2  BL2  BLB2  WL8  VDD VSS bitcell
+Xcell_8_3  BL3  BLB3  WL8  VDD VSS bitcell
+Xcell_8_4  BL4  BLB4  WL8  VDD VSS bitcell
+Xcell_8_5  BL5  BLB5  WL8  VDD VSS bitcell
+Xcell_8_6  BL6  BLB6  WL8  VDD VSS bitcell
+Xcell_8_7  BL7  BLB7  WL8  VDD VSS bitcell
+Xcell_8_8  BL8  BLB8  WL8  VDD VSS bitcell
+Xcell_8_9  BL9  BLB9  WL8  VDD VSS bitcell
+Xcell_8_10 BL10 BLB10 WL8  VDD VSS bitcell
+Xcell_8_11 BL11 BLB11 WL8  VDD VSS bitcell
+Xcell_8_12 BL12 BLB12 WL8  VDD VSS bitcell
+Xcell_8_13 BL13 BLB13 WL8  VDD VSS bitcell
+Xcell_8_14 BL14 BLB14 WL8  VDD VSS bitcell
+Xcell_8_15 BL15 BLB15 WL8  VDD VSS bitcell
+
+Xcell_9_0  BL0  BLB0  WL9  VDD VSS bitcell
+Xcell_9_1  BL1  BLB1  WL9  VDD VSS bitcell
+Xcell_9_2  BL2  BLB2  WL9  VDD VSS bitcell
+Xcell_9_3  BL3  BLB3  WL9  VDD VSS bitcell
+Xcell_9_4  BL4  BLB4  WL9  VDD VSS bitcell
+Xcell_9_5  BL5  BLB5  WL9  VDD VSS bitcell
+Xcell_9_6  BL6  BLB6  WL9  VDD VSS bitcell
+Xcell_9_7  BL7  BLB7  WL9  VDD VSS bitcell
+Xcell_9_8  BL8  BLB8  WL9  VDD VSS bitcell
+Xcell_9_9  BL9  BLB9  WL9  VDD VSS bitcell
+Xcell_9_10 BL10 BLB10 WL9  VDD VSS bitcell
+Xcell_9_11 BL11 BLB11 WL9  VDD VSS bitcell
+Xcell_9_12 BL12 BLB12 WL9  VDD VSS bitcell
+Xcell_9_13 BL13 BLB13 WL9  VDD VSS bitcell
+Xcell_9_14 BL14 BLB14 WL9  VDD VSS bitcell
+Xcell_9_15 BL15 BLB15 WL9  VDD VSS bitcell
+
+Xcell_10_0  BL0  BLB0  WL10 VDD VSS bitcell
+Xcell_10_1  BL1  BLB1  WL10 VDD VSS bitcell
+Xcell_10_2  BL2  BLB2  WL10 VDD VSS bitcell
+Xcell_10_3  BL3  BLB3  WL10 VDD VSS bitcell
+Xcell_10_4  BL4  BLB4  WL10 VDD VSS bitcell
+Xcell_10_5  BL5  BLB5  WL10 VDD VSS bitcell
+Xcell_10_6  BL6  BLB6  WL10 VDD VSS bitcell
+Xcell_10_7  BL7  BLB7  WL10 VDD VSS bitcell
+Xcell_10_8  BL8  BLB8  WL10 VDD VSS bitcell
+Xcell_10_9  BL9  BLB9  WL10 VDD VSS bitcell
+Xcell_10_10 BL10 BLB10 WL10 VDD VSS bitcell
+Xcell_10_11 BL11 BLB11 WL10 VDD VSS bitcell
+Xcell_10_12 BL12 BLB12 WL10 VDD VSS bitcell
+Xcell_10_13 BL13 BLB13 WL10 VDD VSS bitcell
+Xcell_10_14 BL14 BLB14 WL10 VDD VSS bitcell
+Xcell_10_15 BL15 BLB15 WL10 VDD VSS bitcell
+
+Xcell_11_0  BL0  BLB0  WL11 VDD VSS bitcell
+Xcell_11_1  BL1  BLB1  WL11 VDD VSS bitcell
+Xcell_11_2  BL2  BLB2  WL11 VDD VSS bitcell
+Xcell_11_3  BL3  BLB3  WL11 VDD VSS bitcell
+Xcell_11_4  BL4  BLB4  WL11 VDD VSS bitcell
+Xcell_11_5  BL5  BLB5  WL11 VDD VSS bitcell
+Xcell_11_6  BL6  BLB6  WL11 VDD VSS bitcell
+Xcell_11_7  BL7  BLB7  WL11 VDD VSS bitcell
+Xcell_11_8  BL8  BLB8  WL11 VDD VSS bitcell
+Xcell_11_9  BL9  BLB9  WL11 VDD VSS bitcell
+Xcell_11_10 BL10 BLB10 WL11 VDD VSS bitcell
+Xcell_11_11 BL11 BLB11 WL11 VDD VSS bitcell
+Xcell_11_12 BL12 BLB12 WL11 VDD VSS bitcell
+Xcell_11_13 BL13 BLB13 WL11 VDD VSS bitcell
+Xcell_11_14 BL14 BLB14 WL11 VDD VSS bitcell
+Xcell_11_15 BL15 BLB15 WL11 VDD VSS bitcell
+
+Xcell_12_0  BL0  BLB0  WL12 VDD VSS bitcell
+Xcell_12_1  BL1  BLB1  WL12 VDD VSS bitcell
+Xcell_12_2  BL2  BLB2  WL12 VDD VSS bitcell
+Xcell_12_3  BL3  BLB3  WL12 VDD VSS bitcell
+Xcell_12_4  BL4  BLB4  WL12 VDD VSS bitcell
+Xcell_12_5  BL5  BLB5  WL12 VDD VSS bitcell
+Xcell_12_6  BL6  BLB6  WL12 VDD VSS bitcell
+Xcell_12_7  BL7  BLB7  WL12 VDD VSS bitcell
+Xcell_12_8  BL8  BLB8  WL12 VDD VSS bitcell
+Xcell_12_9  BL9  BLB9  WL12 VDD VSS bitcell
+Xcell_12_10 BL10 BLB10 WL12 VDD VSS bitcell
+Xcell_12_11 BL11 BLB11 WL12 VDD VSS bitcell
+Xcell_12_12 BL12 BLB12 WL12 VDD VSS bitcell
+Xcell_12_13 BL13 BLB13 WL12 VDD VSS bitcell
+Xcell_12_14 BL14 BLB14 WL12 VDD VSS bitcell
+Xcell_12_15 BL15 BLB15 WL12 VDD VSS bitcell
+
+Xcell_13_0  BL0  BLB0  WL13 VDD VSS bitcell
+Xcell_13_1  BL1  BLB1  WL13 VDD VSS bitcell
+Xcell_13_2  BL2  BLB2  WL13 VDD VSS bitcell
+Xcell_13_3  BL3  BLB3  WL13 VDD VSS bitcell
+Xcell_13_4  BL4  BLB4  WL13 VDD VSS bitcell
+Xcell_13_5  BL5  BLB5  WL13 VDD VSS bitcell
+Xcell_13_6  BL6  BLB6  WL13 VDD VSS bitcell
+Xcell_13_7  BL7  BLB7  WL13 VDD VSS bitcell
+Xcell_13_8  BL8  BLB8  WL13 VDD VSS bitcell
+Xcell_13_9  BL9  BLB9  WL13 VDD VSS bitcell
+Xcell_13_10 BL10 BLB10 WL13 VDD VSS bitcell
+Xcell_13_11 BL11 BLB11 WL13 VDD VSS bitcell
+Xcell_13_12 BL12 BLB12 WL13 VDD VSS bitcell
+Xcell_13_13 BL13 BLB13 WL13 VDD VSS bitcell
+Xcell_13_14 BL14 BLB14 WL13 VDD VSS bitcell
+Xcell_13_15 BL15 BLB15 WL13 VDD VSS bitcell
+
+Xcell_14_0  BL0  BLB0  WL14 VDD VSS bitcell
+Xcell_14_1  BL1  BLB1  WL14 VDD VSS bitcell
+Xcell_14_2  BL2  BLB2  WL14 VDD VSS bitcell
+Xcell_14_3  BL3  BLB3  WL14 VDD VSS bitcell
+Xcell_14_4  BL4  BLB4  WL14 VDD VSS bitcell
+Xcell_14_5  BL5  BLB5  WL14 VDD VSS bitcell
+Xcell_14_6  BL6  BLB6  WL14 VDD VSS bitcell
+Xcell_14_7  BL7  BLB7  WL14 VDD VSS bitcell
+Xcell_14_8  BL8  BLB8  WL14 VDD VSS bitcell
+Xcell_14_9  BL9  BLB9  WL14 VDD VSS bitcell
+Xcell_14_10 BL10 BLB10 WL14 VDD VSS bitcell
+Xcell_14_11 BL11 BLB11 WL14 VDD VSS bitcell
+Xcell_14_12 BL12 BLB12 WL14 VDD VSS bitcell
+Xcell_14_13 BL13 BLB13 WL14 VDD VSS bitcell
+Xcell_14_14 BL14 BLB14 WL14 VDD VSS bitcell
+Xcell_14_15 BL15 BLB15 WL14 VDD VSS bitcell
+
+Xcell_15_0  BL0  BLB0  WL15 VDD VSS bitcell
+Xcell_15_1  BL1  BLB1  WL15 VDD VSS bitcell
+Xcell_15_2  BL2  BLB2  WL15 VDD VSS bitcell
+Xcell_15_3  BL3  BLB3  WL15 VDD VSS bitcell
+Xcell_15_4  BL4  BLB4  WL15 VDD VSS bitcell
+Xcell_15_5  BL5  BLB5  WL15 VDD VSS bitcell
+Xcell_15_6  BL6  BLB6  WL15 VDD VSS bitcell
+Xcell_15_7  BL7  BLB7  WL15 VDD VSS bitcell
+Xcell_15_8  BL8  BLB8  WL15 VDD VSS bitcell
+Xcell_15_9  BL9  BLB9  WL15 VDD VSS bitcell
+Xcell_15_10 BL10 BLB10 WL15 VDD VSS bitcell
+Xcell_15_11 BL11 BLB11 WL15 VDD VSS bitcell
+Xcell_15_12 BL12 BLB12 WL15 VDD VSS bitcell
+Xcell_15_13 BL13 BLB13 WL15 VDD VSS bitcell
+Xcell_15_14 BL14 BLB14 WL15 VDD VSS bitcell
+Xcell_15_15 BL15 BLB15 WL15 VDD VSS bitcell
+
+* ------------------------------------------------------------------------------
+*  Replica column
+* ------------------------------------------------------------------------------
+
+* Four cells pull RBL down, so it falls about four times faster than a bitline.
+* The rest have their pass gates off and load RBL as a real column does.
+Xreplica_0  RBL RWL VDD VSS replica_cell
+Xreplica_1  RBL RWL VDD VSS replica_cell
+Xreplica_2  RBL RWL VDD VSS replica_cell
+Xreplica_3  RBL RWL VDD VSS replica_cell
+Xreplica_4  RBL VSS VDD VSS replica_cell
+Xreplica_5  RBL VSS VDD VSS replica_cell
+Xreplica_6  RBL VSS VDD VSS replica_cell
+Xreplica_7  RBL VSS VDD VSS replica_cell
+Xreplica_8  RBL VSS VDD VSS replica_cell
+Xreplica_9  RBL VSS VDD VSS replica_cell
+Xreplica_10 RBL VSS VDD VSS replica_cell
+Xreplica_11 RBL VSS VDD VSS replica_cell
+Xreplica_12 RBL VSS VDD VSS replica_cell
+Xreplica_13 RBL VSS VDD VSS replica_cell
+Xreplica_14 RBL VSS VDD VSS replica_cell
+Xreplica_15 RBL VSS VDD VSS replica_cell
+
+* ------------------------------------------------------------------------------
+*  Wire loads
+* ------------------------------------------------------------------------------
+
+* Bitlines: about 80 um of Metal2 at 0.15 fF/um, beside their cell junctions
+Xwire_bl0   BL0   VSS cparasitic C=12f
+Xwire_blb0  BLB0  VSS cparasitic C=12f
+Xwire_bl1   BL1   VSS cparasitic C=12f
+Xwire_blb1  BLB1  VSS cparasitic C=12f
+Xwire_bl2   BL2   VSS cparasitic C=12f
+Xwire_blb2  BLB2  VSS cparasitic C=12f
+Xwire_bl3   BL3   VSS cparasitic C=12f
+Xwire_blb3  BLB3  VSS cparasitic C=12f
+Xwire_bl4   BL4   VSS cparasitic C=12f
+Xwire_blb4  BLB4  VSS cparasitic C=12f
+Xwire_bl5   BL5   VSS cparasitic C=12f
+Xwire_blb5  BLB5  VSS cparasitic C=12f
+Xwire_bl6   BL6   VSS cparasitic C=12f
+Xwire_blb6  BLB6  VSS cparasitic C=12f
+Xwire_bl7   BL7   VSS cparasitic C=12f
+Xwire_blb7  BLB7  VSS cparasitic C=12f
+Xwire_bl8   BL8   VSS cparasitic C=12f
+Xwire_blb8  BLB8  VSS cparasitic C=12f
+Xwire_bl9   BL9   VSS cparasitic C=12f
+Xwire_blb9  BLB9  VSS cparasitic C=12f
+Xwire_bl10  BL10  VSS cparasitic C=12f
+Xwire_blb10 BLB10 VSS cparasitic C=12f
+Xwire_bl11  BL11  VSS cparasitic C=12f
+Xwire_blb11 BLB11 VSS cparasitic C=12f
+Xwire_bl12  BL12  VSS cparasitic C=12f
+Xwire_blb12 BLB12 VSS cparasitic C=12f
+Xwire_bl13  BL13  VSS cparasitic C=12f
+Xwire_blb13 BLB13 VSS cparasitic C=12f
+Xwire_bl14  BL14  VSS cparasitic C=12f
+Xwire_blb14 BLB14 VSS cparasitic C=12f
+Xwire_bl15  BL15  VSS cparasitic C=12f
+Xwire_blb15 BLB15 VSS cparasitic C=12f
+Xwire_rbl   RBL   VSS cparasitic C=12f
+
+* Wordlines: about 61 um of wire at 0.15 fF/um
+Xwire_wl0   WL0   VSS cparasitic C=9f
+Xwire_wl1   WL1   VSS cparasitic C=9f
+Xwire_wl2   WL2   VSS cparasitic C=9f
+Xwire_wl3   WL3   VSS cparasitic C=9f
+Xwire_wl4   WL4   VSS cparasitic C=9f
+Xwire_wl5   WL5   VSS cparasitic C=9f
+Xwire_wl6   WL6   VSS cparasitic C=9f
+Xwire_wl7   WL7   VSS cparasitic C=9f
+Xwire_wl8   WL8   VSS cparasitic C=9f
+Xwire_wl9   WL9   VSS cparasitic C=9f
+Xwire_wl10  WL10  VSS cparasitic C=9f
+Xwire_wl11  WL11  VSS cparasitic C=9f
+Xwire_wl12  WL12  VSS cparasitic C=9f
+Xwire_wl13  WL13  VSS cparasitic C=9f
+Xwire_wl14  WL14  VSS cparasitic C=9f
+Xwire_wl15  WL15  VSS cparasitic C=9f
+* Replica wordline: four rows of the replica column, about 20 um
+Xwire_rwl   RWL   VSS cparasitic C=3f
+
+.ends array

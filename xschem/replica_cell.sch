@@ -1,0 +1,61 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {replica_cell.sch   bit cell tied to read 0} 0 -520 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -440 0 0 {name=p1 lab=RBL}
+C {ipin.sym} 0 -410 0 0 {name=p2 lab=RWL}
+C {iopin.sym} 0 -380 0 0 {name=p3 lab=VDD}
+C {iopin.sym} 0 -350 0 0 {name=p4 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MPU1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 220 -170 0 1 {name=l3 lab=Q}
+C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=VDD}
+T {pull-up: minimum size, so the pass gate wins a write} 260 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MPD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -90 0 1 {name=l5 lab=Q}
+C {lab_pin.sym} 180 -60 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 220 -30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 -60 0 1 {name=l8 lab=VSS}
+T {pull-down: cell ratio 2.7 against the pass gate, for read SNM} 260 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=MPG1 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 50 0 1 {name=l9 lab=RBL}
+C {lab_pin.sym} 180 80 0 0 {name=l10 lab=RWL}
+C {lab_pin.sym} 220 110 0 1 {name=l11 lab=Q}
+C {lab_pin.sym} 220 80 0 1 {name=l12 lab=VSS}
+T {pass gate: discharges RBL as a cell reads 0} 260 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MPU2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 680 -200 0 0 {name=l14 lab=Q}
+C {lab_pin.sym} 720 -170 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 720 -200 0 1 {name=l16 lab=VDD}
+T {mirror of MPU1, drain held at VDD} 760 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MPD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -90 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 680 -60 0 0 {name=l18 lab=Q}
+C {lab_pin.sym} 720 -30 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 720 -60 0 1 {name=l20 lab=VSS}
+T {mirror of MPD1, off} 760 -90 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=MPG2 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 50 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 680 80 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 720 110 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 720 80 0 1 {name=l24 lab=VSS}
+T {mirror of MPG1, off, kept for matching} 760 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=CM model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 230 0 1 {name=l25 lab=Q}
+C {lab_pin.sym} 200 290 0 1 {name=l26 lab=VDD}
+T {coupling: 2.3 um square, 7.5 fF at cap bcs, so 18.9 fC at fs_hot} 260 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=CW1 model=cparasitic C=0.3f m=1 spiceprefix=X}
+C {lab_pin.sym} 700 230 0 1 {name=l27 lab=Q}
+C {lab_pin.sym} 700 290 0 1 {name=l28 lab=VSS}
+T {node wire, about 3 um} 760 230 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=CW2 model=cparasitic C=0.3f m=1 spiceprefix=X}
+C {lab_pin.sym} 700 370 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 700 430 0 1 {name=l30 lab=VSS}
+T {node wire, about 3 um} 760 370 0 0 0.25 0.25 {}
+T {All lengths are minimum. Longer sg13_lv devices leak more, and a longer pull-up slows the rising node of a write.} 0 440 0 0 0.25 0.25 {}
+T {QB is tied to VDD, so Q reads 0 and RBL discharges through MPG1 and MPD1 as in a read.} 0 480 0 0 0.25 0.25 {}
