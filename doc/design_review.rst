@@ -63,8 +63,11 @@ named here is committed under ``runs/`` with the command that made it.
      - No flop gates the start. START loads its idle value at each
        deselected CE edge and is cleared by DONE. The timing block holds no
        latch, since the replica bitline holds its state.
-     - Pending: logic bench with every power-up state, Icarus reset test,
-       and the invariants bench started all-one.
+     - logic bench (tb/veecap_ctrl_tb.sv) forces START set and clear at
+       power-up, and its planted self-holding START fault must fail it.
+       reset test in Icarus counts unknown outputs after two deselected
+       edges. The invariants bench started with the control all one is
+       pending, since the d_cosim shim starts every flop at zero.
    * - 6
      - serious
      - With 6 fF of Cm the capacitors supply about 10 fC, not 14 fC, at
@@ -113,10 +116,12 @@ named here is committed under ``runs/`` with the command that made it.
      - serious
      - START may reach the decoder before the row address in the routed
        control, so the previous row's wordline opens for 0.2 ns.
-     - The decoder is enabled only after the precharge is off, which
-       follows START by the timing block's own delay.
-     - Pending with the flow: its bench must show START later than every
-       address and data output at both corners.
+     - A kit delay cell holds START back in the routed control, kept
+       through the flow's buffer removal. The decoder is enabled only after
+       the precharge is off, which adds the timing block's own delay.
+     - flow bench, ``start_lead_ns`` (START's earliest arrival less the
+       latest address and data arrival, worst of the slow and fast
+       corners), held by the project's row ``flow_start_order``.
    * - 14
      - serious
      - A wiring slip that reaches only half of the rows passes a

@@ -31,7 +31,8 @@ xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
 * d_cosim vectors run from the most significant bit down. The control's
 * output delay stands in for the clock buffer and register at ss_hot until
-* the synthesized control runs in transistors.
+* the synthesized control runs in transistors. The adc_bridge loads each
+* input with 1 pF unless told otherwise, so it is given a flop's 2 fF.
 aadc [DONE d3_b d2_b d1_b d0_b a5_b a4_b a3_b a2_b a1_b a0_b mode_b oeb_b web_b csb_b ce_b]
 + [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce] pin_bridge
 actrl [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce]
@@ -39,7 +40,7 @@ actrl [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_w
 adac [l_oe l_wd3 l_wd2 l_wd1 l_wd0 l_ca1 l_ca0 l_ra3 l_ra2 l_ra1 l_ra0 l_mode_r l_we l_start]
 + [oe_d wd3_d wd2_d wd1_d wd0_d ca1_d ca0_d ra3_d ra2_d ra1_d ra0_d mode_r_d we_d start_d] net_bridge
 
-.model pin_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model pin_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p input_load=2f
 .model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=0.8n
 .model net_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
