@@ -4,6 +4,8 @@
 
 // d_cosim's Verilator build reorders ports, so the control is seen through
 // exactly one input vector and one output vector.
+`timescale 1ns/1ps
+
 module veecap_ctrl_cosim (
     input  logic [15:0] pins,
     output logic [13:0] nets
