@@ -132,3 +132,21 @@ def test_missing_vector_fails(cycles):
     del table["wl7"]
     with pytest.raises(waves.WaveError):
         function.measure(table, cycles, patterns.expected(cycles))
+
+
+def test_long_write_wordline_within_the_cycle(cycles):
+    table = ideal(cycles)
+    begin = TSTART + 2 * TCYC  # write of 0x00, row 0
+    table["wl0"][(table["time"] >= begin + 1.2e-9) & (table["time"] < begin + 6.5e-9)] = VDD
+    table["pchb"][(table["time"] >= begin + 0.8e-9) & (table["time"] < begin + 7e-9)] = VDD
+    figures = function.measure(table, cycles, patterns.expected(cycles))
+    assert figures["select_errors"] == 0
+    assert figures["wl_write_max_ns"] == pytest.approx(5.3, abs=0.05)
+
+
+def test_wordline_up_at_the_next_edge(cycles):
+    table = ideal(cycles)
+    begin = TSTART + 2 * TCYC
+    table["wl0"][(table["time"] >= begin + 1.2e-9) & (table["time"] < begin + 10.5e-9)] = VDD
+    table["pchb"][(table["time"] >= begin + 0.8e-9) & (table["time"] < begin + 11e-9)] = VDD
+    assert function.measure(table, cycles, patterns.expected(cycles))["select_errors"] >= 1

@@ -91,15 +91,16 @@ def overlap_errors(table):
 
 
 def select_errors(table, cycles):
-    """Accesses in which not exactly the addressed wordline and column select rise."""
+    """Accesses in which not exactly the addressed wordline and column select rise,
+    or whose wordline is still up at the next CE edge."""
     time, supply = table["time"], vector(table, "vdd")
     tcyc, tstart = timing(table)
     errors, lines, widths = 0, [], {"read": [], "write": []}
     for index, cycle in enumerate(cycles):
-        begin, end = tstart + index * tcyc, tstart + (index + 0.5) * tcyc
-        window = (time >= begin) & (time <= end)
+        begin, end = tstart + index * tcyc, tstart + (index + 1) * tcyc
         rail = waves.at(time, supply, begin)
-        risen = {row for row in range(ROWS) if np.max(vector(table, f"wl{row}")[window]) > 0.5 * rail}
+        risen = {row for row in range(ROWS)
+                 if waves.first_crossing(time, vector(table, f"wl{row}"), 0.5 * rail, True, begin, end) is not None}
         wanted = set() if cycle.op == "idle" else {cycle.addr >> 2}
         if risen != wanted:
             errors += 1
@@ -112,7 +113,7 @@ def select_errors(table, cycles):
         down = waves.first_crossing(time, wordline, 0.5 * rail, False, up, end)
         if down is None:
             errors += 1
-            lines.append(f"cycle {index}: the wordline did not fall within half a cycle")
+            lines.append(f"cycle {index}: the wordline is still up at the next CE edge")
             continue
         widths[cycle.op].append(down - up)
         moment = (up + down) / 2

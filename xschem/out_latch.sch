@@ -6,7 +6,8 @@ S {}
 E {}
 T {out_latch.sch   output latch with enable gating} 0 -460 0 0 0.4 0.4 {}
 T {Q is the stored bit AND OE AND NOT OEB, a NOR3 of MB, OEN and OEB.} 0 -420 0 0 0.25 0.25 {}
-T {The OEB pull-down holds Q at 0 from a low supply on, because its PMOS partner is off.} 0 -395 0 0 0.25 0.25 {}
+T {In a fast supply ramp the devices below about 0.4 V carry too little current, so Q follows its capacitive divider.} 0 -395 0 0 0.25 0.25 {}
+T {The PMOS drain on Q is kept small and CQ ties Q to VSS, so Q stays under a tenth of VDD.} 0 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=OUT}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=OUTB}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=LOAD}
@@ -135,24 +136,24 @@ C {lab_pin.sym} 1440 940 0 0 {name=l78 lab=OE}
 C {lab_pin.sym} 1480 970 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1480 940 0 1 {name=l80 lab=VSS}
 T {enable inverter, static} 1420 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPQ1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPQ1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1230 0 1 {name=l81 lab=Q1}
 C {lab_pin.sym} 180 1200 0 0 {name=l82 lab=OEB}
 C {lab_pin.sym} 220 1170 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 220 1200 0 1 {name=l84 lab=VDD}
-T {NOR3 stack, 1u effective into 20 fF} 160 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MPQ2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR3 stack, 1u effective with MPQ3} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MPQ2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1230 0 1 {name=l85 lab=Q2}
 C {lab_pin.sym} 600 1200 0 0 {name=l86 lab=OEN}
 C {lab_pin.sym} 640 1170 0 1 {name=l87 lab=Q1}
 C {lab_pin.sym} 640 1200 0 1 {name=l88 lab=VDD}
-T {NOR3 stack, 1u effective into 20 fF} 580 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MPQ3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NOR3 stack, 1u effective with MPQ3} 580 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1200 0 0 {name=MPQ3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 1 {name=l89 lab=Q}
 C {lab_pin.sym} 1020 1200 0 0 {name=l90 lab=MB}
 C {lab_pin.sym} 1060 1170 0 1 {name=l91 lab=Q2}
 C {lab_pin.sym} 1060 1200 0 1 {name=l92 lab=VDD}
-T {NOR3 stack, data input next to Q} 1000 1250 0 0 0.2 0.2 {}
+T {next to Q, two fingers halve the drain on Q} 1000 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=MNQ1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 1 {name=l93 lab=Q}
 C {lab_pin.sym} 1440 1200 0 0 {name=l94 lab=MB}
@@ -170,4 +171,8 @@ C {lab_pin.sym} 640 1430 0 1 {name=l101 lab=Q}
 C {lab_pin.sym} 600 1460 0 0 {name=l102 lab=OEB}
 C {lab_pin.sym} 640 1490 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 640 1460 0 1 {name=l104 lab=VSS}
-T {OEB clamp, wins at any supply} 580 1510 0 0 0.2 0.2 {}
+T {OEB clamp, holds Q at 0 at DC} 580 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1460 0 0 {name=CQ model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1430 0 1 {name=l105 lab=Q}
+C {lab_pin.sym} 1040 1490 0 1 {name=l106 lab=VSS}
+T {ramp divider, 3 um square, about 13 fF} 1000 1510 0 0 0.2 0.2 {}
