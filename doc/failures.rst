@@ -65,6 +65,10 @@ by 1 ns unless told otherwise. The pin bridge sets 10 ps.
 on START for a buffer and removed it, so START arrived with the address. The
 cell is marked dont_touch before floorplanning.
 
+**Pin bridges loaded each input with 1 pF.** The adc_bridge defaults to a
+1 pF input load, which slowed every pin buffer and DONE. The bridge is given
+a flop's 2 fF.
+
 **Power grid failed on a small core.** The kit's power ring does not fit a
 core under 100 um. The control's die is 140 um square with a 100 um core.
 
@@ -78,3 +82,20 @@ nanosecond. The whole-macro benches now run at reltol 1e-3 and a charge
 tolerance of 1e-13 C, with a 100 to 200 ps step bound, which halves the time
 points again. Against the tighter setting the access time moved by 1.7%. The
 cell benches keep reltol 1e-4.
+
+**Timestep too small at sf_cold.** With the charge tolerance at 1e-13 C the
+access and write runs stopped 1.9 ns after the first CE edge at sf_cold, with
+a step of 1e-21 s. Tighter tolerances passed at twice the cost. A 1 TOhm shunt
+from every node to ground (``rshunt``) lets the run through at the looser
+tolerance, so the failure came from nodes that float between events. Against
+a charge tolerance of 1e-14 C the sf_cold access time then reads 2.4% longer
+and the split 5% larger.
+
+5. Whole-macro measurements
+---------------------------
+
+**Long write wordline counted as a select error.** At ss_hot the fast write
+wordline (3.2 ns) was still up at the falling CE edge, and the measurement
+looked for its fall only in the first half of the cycle. A wordline must now
+fall before the next CE edge, which is the real requirement, and a test
+covers a 5.3 ns write wordline.
