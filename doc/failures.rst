@@ -47,6 +47,15 @@ double-tail output inverters isolate the latch. The offset left is 0.02 mV.
 ss_hot, because one node rose only through its keeper. Complementary PMOS
 stacks and a single NOR3 output (MB, OEN, OEB) bring it to 0.33 ns.
 
+**Q above a tenth of VDD during the supply ramp.** With OEB high, Q sat at
+13 to 14% of VDD below about 0.4 V in a 200 ns ramp (53 mV at tt). The OEB
+clamp had been sized as if DC logic held at a low supply, but below about
+0.4 V its few nanoamperes cannot follow the ramp, so Q followed the
+capacitive divider formed by the drain of the 3 um NOR3 PMOS in the VDD
+n-well and its load. The PMOS next to Q now has two fingers of 1 um, halving
+its drain, and a 13 fF MIM capacitor ties Q to VSS. Q now peaks at 28 mV at tt
+and 31 mV at ff_cold, and LOAD to Q rises from 178 to 213 ps.
+
 **Push-pull write driver gave nothing.** Driving the high data line as well
 left the sf_cold flip unchanged (1037 against 1039 ps), since the cell's own
 pull-up sets the rising node. The driver pulls down only.
