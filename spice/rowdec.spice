@@ -60,22 +60,23 @@ xrow_dummy0  PR3 VSS dummy_wl0  VDD VSS rowdrv
 xrow_dummy1  PR3 VSS dummy_wl1  VDD VSS rowdrv
 
 * Matched wordline load. The array puts 4 pass gates and 3 fF of wire on RWL,
-* and a real row has 32 pass gates and 9 fF. The other 28 pass gates are those
-* of 14 bit cells with both bitlines held at VDD, as in an unselected column.
-xload0   VDD VDD RWL VDD VSS bitcell
-xload1   VDD VDD RWL VDD VSS bitcell
-xload2   VDD VDD RWL VDD VSS bitcell
-xload3   VDD VDD RWL VDD VSS bitcell
-xload4   VDD VDD RWL VDD VSS bitcell
-xload5   VDD VDD RWL VDD VSS bitcell
-xload6   VDD VDD RWL VDD VSS bitcell
-xload7   VDD VDD RWL VDD VSS bitcell
-xload8   VDD VDD RWL VDD VSS bitcell
-xload9   VDD VDD RWL VDD VSS bitcell
-xload10  VDD VDD RWL VDD VSS bitcell
-xload11  VDD VDD RWL VDD VSS bitcell
-xload12  VDD VDD RWL VDD VSS bitcell
-xload13  VDD VDD RWL VDD VSS bitcell
+* and a real row has 32 pass gates and 9 fF. The other 28 pass gates are
+* gates alone, since dummy cells with their bitlines held at VDD drew about
+* 1 mA through their pass gates while RWL was up.
+xload0   RWL VSS wl_load
+xload1   RWL VSS wl_load
+xload2   RWL VSS wl_load
+xload3   RWL VSS wl_load
+xload4   RWL VSS wl_load
+xload5   RWL VSS wl_load
+xload6   RWL VSS wl_load
+xload7   RWL VSS wl_load
+xload8   RWL VSS wl_load
+xload9   RWL VSS wl_load
+xload10  RWL VSS wl_load
+xload11  RWL VSS wl_load
+xload12  RWL VSS wl_load
+xload13  RWL VSS wl_load
 Xwire_rwl RWL VSS cparasitic C=6f
 
 .ends rowdec

@@ -65,8 +65,13 @@ xread_stop  read_fastb read_lateb read_stop  VDD VSS nand2
 *  Write tap
 * ------------------------------------------------------------------------------
 
+* The write chain starts only in a write, since its eight loaded stages
+* toggling in every read cost about half a picojoule
+xwrite_gate    rtrip      we_int       write_gateb VDD VSS nand2
+xwrite_go      write_gateb write_go    VDD VSS inverter
+
 * Fast write pulse
-xwrite_delay1  rtrip      write_delay1 VDD VSS delay_stage
+xwrite_delay1  write_go   write_delay1 VDD VSS delay_stage
 xwrite_delay2  write_delay1 write_delay2 VDD VSS delay_stage
 xwrite_delay3  write_delay2 write_delay3 VDD VSS delay_stage
 xwrite_delay4  write_delay3 write_fast VDD VSS delay_stage
