@@ -74,7 +74,8 @@ named here is committed under ``runs/`` with the command that made it.
        fs_hot with cap bcs.
      - Cm is sized from the qcrit bench at fs_hot.
      - qcrit bench, four cases and the unstruck node's lowest voltage. Cm
-       sweep at fs_hot recorded.
+       sweep at fs_hot in runs/qcrit_cm_sweep_fs_hot.txt (18.9 fC at the
+       2.3 um MIM).
    * - 7
      - serious
      - One wordline pulse for reads and writes either fails the write at
@@ -87,14 +88,16 @@ named here is committed under ``runs/`` with the command that made it.
      - serious
      - A 130 mV SNM mean leaves a 19 to 46% chance of a sample under 80 mV.
      - The mean is sized for mean less 3.3 sigma of 80 mV or more.
-     - snm bench, 300 samples at fs_hot, recorded.
+     - snm bench, 300 samples at fs_hot, recorded in runs/snm_fs_hot_300.txt
+       (mean 193 mV, sigma 9 mV, mean less 3.3 sigma 164 mV).
    * - 9
      - serious
      - The whole CI run could exceed its time.
      - The whole-macro cycle cost is measured first, and the benches keep
        to short sequences.
-     - Cycle cost at tt and ss_hot and a full ``signoff run -j 2`` timed,
-       recorded.
+     - runs/whole_macro_cost.txt: the cycle cost at tt and ss_hot, and an
+       estimate of the whole run (about 390 core-minutes, 50 to 60 minutes on
+       8 cores). The full ``signoff run -j 2`` was not timed and is pending.
    * - 10
      - minor
      - A measurement keyed on the first SAE would read a write's split.

@@ -60,7 +60,31 @@ and 31 mV at ff_cold, and LOAD to Q rises from 178 to 213 ps.
 left the sf_cold flip unchanged (1037 against 1039 ps), since the cell's own
 pull-up sets the rising node. The driver pulls down only.
 
-3. Access control and its benches
+3. Decoder and timing
+---------------------
+
+**Operating point would not converge in the timing bench.** Gmin and source
+stepping both failed on 270 undecided cell latches. The bench starts from
+``.ic`` on every cell with START low, and its order check starts 1 ns before
+the first CE edge.
+
+**DONE still high at the next CE edge after a write at ss_hot.** The delayed
+write stop fell only once its five-stage delay line had cleared. The delayed
+taps are gated by a second trip inverter on RBL, so every stop falls as soon
+as RBL recovers. Loading the first trip inverter with that gating slowed the
+trip by 30 ps, so the gating has its own inverter.
+
+**Replica wordline load drew 1 mA.** The matched load on RWL was 14 dummy bit
+cells with their bitlines tied to VDD, so each conducted its read current
+while RWL was up. A read then cost 3.7 pJ. The load is now 28 pass-gate-sized
+gates with their channels at VSS, and the read costs 2.7 pJ.
+
+**Write chain toggled in every read.** The eight loaded delay stages of the
+write tap followed the replica trip in reads as well, for about 0.3 pJ. The
+chain now starts only in a write, and the read costs 2.44 pJ. The 2 pJ limit
+is still missed.
+
+4. Access control and its benches
 ---------------------------------
 
 **d_cosim vectors reversed.** In a trial deck the control saw CE as DONE. The
@@ -78,10 +102,16 @@ cell is marked dont_touch before floorplanning.
 1 pF input load, which slowed every pin buffer and DONE. The bridge is given
 a flop's 2 fF.
 
+**Timestep too small on DONE during the supply ramp.** At tt the invariants
+run stopped at 146 ns of the ramp, with ngspice naming the node DONE, which
+fed the control's bridge straight from the timing block and rose slowly
+through the bridge threshold. DONE now passes a kit buffer before its bridge,
+as every pin does.
+
 **Power grid failed on a small core.** The kit's power ring does not fit a
 core under 100 um. The control's die is 140 um square with a 100 um core.
 
-4. Simulation cost
+5. Simulation cost
 ------------------
 
 **Whole-macro run timed out.** The first access run did not finish in 10
@@ -100,7 +130,7 @@ tolerance, so the failure came from nodes that float between events. Against
 a charge tolerance of 1e-14 C the sf_cold access time then reads 2.4% longer
 and the split 5% larger.
 
-5. Whole-macro measurements
+6. Whole-macro measurements
 ---------------------------
 
 **Long write wordline counted as a select error.** At ss_hot the fast write

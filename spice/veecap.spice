@@ -25,6 +25,11 @@ xbuf_d1   d1_b   D1   VDD VSS sg13g2_buf_1
 xbuf_d2   d2_b   D2   VDD VSS sg13g2_buf_1
 xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
+* DONE reaches its bridge through a kit buffer too: straight from the timing
+* block it rose slowly through the bridge threshold during the supply ramp,
+* and ngspice stopped with too small a timestep
+xbuf_done done_b DONE VDD VSS sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 *  Access control
 * ------------------------------------------------------------------------------
@@ -33,7 +38,7 @@ xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 * output delay stands in for the clock buffer and register at ss_hot until
 * the synthesized control runs in transistors. The adc_bridge loads each
 * input with 1 pF unless told otherwise, so it is given a flop's 2 fF.
-aadc [DONE d3_b d2_b d1_b d0_b a5_b a4_b a3_b a2_b a1_b a0_b mode_b oeb_b web_b csb_b ce_b]
+aadc [done_b d3_b d2_b d1_b d0_b a5_b a4_b a3_b a2_b a1_b a0_b mode_b oeb_b web_b csb_b ce_b]
 + [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce] pin_bridge
 actrl [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce]
 + [l_oe l_wd3 l_wd2 l_wd1 l_wd0 l_ca1 l_ca0 l_ra3 l_ra2 l_ra1 l_ra0 l_mode_r l_we l_start] control
