@@ -4,7 +4,7 @@
 
 .param vdd=1.08 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-.param tramp=10n tstart=15n tedge=100p
+.param tramp=200n tstart=210n tedge=100p
 
 .include harness.spice
 .include ../build/stimulus/write.sp

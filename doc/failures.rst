@@ -130,6 +130,11 @@ tolerance, so the failure came from nodes that float between events. Against
 a charge tolerance of 1e-14 C the sf_cold access time then reads 2.4% longer
 and the split 5% larger.
 
+**Timestep too small on the pin buffers in a 10 ns ramp.** The write runs at
+ss and ff with -40 C stopped within their 10 ns supply ramp, at the CE and
+OEB pin buffers that feed the control's bridges. Every whole-macro bench now
+ramps the supply over 200 ns, as the invariants bench does.
+
 6. Whole-macro measurements
 ---------------------------
 
