@@ -133,7 +133,13 @@ and the split 5% larger.
 **Timestep too small on the pin buffers in a 10 ns ramp.** The write runs at
 ss and ff with -40 C stopped within their 10 ns supply ramp, at the CE and
 OEB pin buffers that feed the control's bridges. Every whole-macro bench now
-ramps the supply over 200 ns, as the invariants bench does.
+ramps the supply over 200 ns, as the invariants bench does. This is not
+mended yet: with the slower ramp the sf_cold runs of the access, write and
+checkerboard benches stop at 172.85 ns instead, at the RA0 buffer behind its
+dac bridge, whose input sits at the nominal level while its supply ramps. The
+fix planned is to let the dac bridges follow the ramping supply, or to run
+the ramp at tight tolerances and the cycles at loose ones, and the rows stand
+open until then.
 
 6. Whole-macro measurements
 ---------------------------
