@@ -28,7 +28,51 @@ Bit b of a word sits in columns 4b to 4b+3, and A[1:0] picks one of them, so adj
 
 ## 2. Results
 
-RESULTS
+The figures below come from the last `bash .ci/run` on a clean clone of commit 30171ab (2026-12-22), which is the design of this commit. They were read from its bench outputs under build/signoff/veecap/spec while the run was still going, because its checkerboard runs had not finished when this table was written, so that run's verdict is not recorded here. No layout is drawn yet, so every transistor figure comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), and the access control runs through d_cosim with a 0.8 ns output delay.
+
+The specification rows stand as follows.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Invariants, both modes | 0 errors | 0 | every corner, 10 runs | schematic | met |
+| Checkerboard, fast mode | 0 errors, 256 bits | not finished | sf_cold stops in the supply ramp | schematic | open |
+| Checkerboard, margin mode | 0 errors, 256 bits | not finished | tt | schematic | not recorded |
+| Read access, fast | 4 ns | 3.883 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
+| Read access, margin | 8 ns | 4.336 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
+| Bitline split, fast | 100 mV | 577 mV | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
+| Bitline split, margin | 200 mV | 820 mV | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
+| Write margin, fast, 1.08 V, -40 C | 0 ps | 1122 ps | ff (sf_cold stops in the ramp) | schematic | open at sf_cold |
+| Critical charge | 12 fC | 18.90 fC | fs_hot | schematic | met |
+| Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 176.2 mV | fs_hot, sample 31 | schematic | met |
+| Read energy, fast, tt | 2 pJ | 2.564 pJ | tt | schematic | open |
+| Model against transistors | 15% | none | | model (not built) | open |
+| Logic bench failures | 0 | 0 | | RTL, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
+| Setup slack, slow and fast, 5% derate | 0 ns | 0.568 ns | | routed control, OpenROAD | met |
+| Hold slack, slow and fast, 5% derate | 0 ns | 0.204 ns | | routed control, OpenROAD | met |
+| Routing and antenna violations | 0 | 0 | | routed control, OpenROAD | met |
+| START after address and data (project row) | 0 ns | 0.165 ns | | routed control, OpenROAD | met |
+| Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.39 uA | ff_cold at 125 C | schematic | met |
+| Critical charge (stretch) | 20 fC | 18.90 fC | fs_hot | schematic | missed |
+
+The whole-macro benches also print the figures that the design review asks for. The ones below come from the same run.
+
+| Figure | Value | Where |
+|---|---|---|
+| Highest Q with OEB high, from VDD = 0.3 V on | 33.8 mV | sf_cold |
+| Wordline to replica wordline skew | 3.7 to 6.1 ps | every corner run |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.00, 1.15, 0.66, 1.09 ns | ss_hot, fast |
+| Read wordline pulse | 0.53 to 1.79 ns | ff_cold fast to ss_hot margin |
+| Write wordline pulse | 1.18 to 5.28 ns | ff_cold fast to ss_hot margin |
+| Write flip, wordline 50% to both nodes within 10% | 616 to 1205 ps | ff to ss at -40 C |
+| Precharge on after write driver off | 1392 ps or more | -40 C, 1.08 V |
+| Bitline swing at the read wordline fall | 1053 mV | tt |
+| Critical charge, node holding 1 and node holding 0 | 18.9 and 38.5 fC | fs_hot |
+| Lowest voltage of the unstruck node, strike on a node holding 1 | -0.83 V | sf_cold |
+
+Records that are not part of CI are kept under `runs/`, each with the command that made it. Among them are the Cm sweep at fs_hot (18.9 fC at the 2.3 um MIM), 300 SNM samples at fs_hot (mean 193 mV, mean less 3.3 sigma 164 mV), and the cost of the whole-macro benches. That cost is about 390 core-minutes for a whole run, or 50 to 60 minutes on 8 cores by estimate, and each checkerboard run took over 45 minutes of one core in the last CI run. The 30-minute aim is missed, and the checkerboard is most of it.
+
+Open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (2.56 pJ against 2 pJ), the sf_cold runs of the access, write and checkerboard benches, which stop in the supply ramp, the Python model, the drawn array, three planted faults, the pattern target and the datasheet.
 
 ## 3. Building and testing
 
