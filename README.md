@@ -61,7 +61,7 @@ The whole-macro benches also print the figures that the design review asks for. 
 |---|---|---|
 | Highest Q with OEB high, from VDD = 0.3 V on | 33.8 mV | sf_cold |
 | Wordline to replica wordline skew | 3.7 to 6.1 ps | every corner run |
-| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.00, 1.15, 0.66, 1.09 ns | ss_hot, fast |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.00, 1.15, 0.65, 1.09 ns | ss_hot, fast |
 | Read wordline pulse | 0.53 to 1.79 ns | ff_cold fast to ss_hot margin |
 | Write wordline pulse | 1.18 to 5.28 ns | ff_cold fast to ss_hot margin |
 | Write flip, wordline 50% to both nodes within 10% | 616 to 1205 ps | ff to ss at -40 C |
