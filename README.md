@@ -28,7 +28,7 @@ Bit b of a word sits in columns 4b to 4b+3, and A[1:0] picks one of them, so adj
 
 ## 2. Results
 
-The figures below come from the last `bash .ci/run` on a clean clone of commit 30171ab (2026-12-22), which is the design of this commit. They were read from its bench outputs under build/signoff/veecap/spec while the run was still going, because its margin-mode checkerboard run had not finished when this table was written, so that run's verdict is not recorded here. No layout is drawn yet, so every transistor figure comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), and the access control runs through d_cosim with a 0.8 ns output delay.
+The figures below come from the last `bash .ci/run` on a clean clone of commit 30171ab (2026-12-22), which is the design of this commit. That run ended SIGNOFF FAIL, only on the seven rows whose sf_cold runs stop in the supply ramp, which were not yet in `signoff/pending` at that commit. They are listed now, so the same run of this commit is expected to end SIGNOFF OPEN. It took 67 minutes on 8 cores (393 core-minutes). No layout is drawn yet, so every transistor figure comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), and the access control runs through d_cosim with a 0.8 ns output delay.
 
 The specification rows stand as follows.
 
@@ -36,7 +36,7 @@ The specification rows stand as follows.
 |---|---|---|---|---|---|
 | Invariants, both modes | 0 errors | 0 | every corner, 10 runs | schematic | met |
 | Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | tt, ss_hot, ff_cold, fs_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Checkerboard, margin mode | 0 errors, 256 bits | not finished | tt | schematic | not recorded |
+| Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | schematic | met |
 | Read access, fast | 4 ns | 3.883 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
 | Read access, margin | 8 ns | 4.336 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
 | Bitline split, fast | 100 mV | 577 mV | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
