@@ -38,16 +38,55 @@ xbuf_done done_b DONE VDD VSS sg13g2_buf_1
 * output delay stands in for the clock buffer and register at ss_hot until
 * the synthesized control runs in transistors. The adc_bridge loads each
 * input with 1 pF unless told otherwise, so it is given a flop's 2 fF.
-aadc [done_b d3_b d2_b d1_b d0_b a5_b a4_b a3_b a2_b a1_b a0_b mode_b oeb_b web_b csb_b ce_b]
+*
+* Both bridges work on levels scaled by the supply, as a CMOS gate on VDD
+* does. With fixed levels a bridge drove 1.08 V into a net buffer whose
+* supply was still ramping, and the sf_cold runs stopped in the ramp.
+
+* Pin levels as fractions of VDD
+bscale_done  s_done  0 v = v(done_b)/max(v(VDD), 0.2)
+bscale_d3    s_d3    0 v = v(d3_b)/max(v(VDD), 0.2)
+bscale_d2    s_d2    0 v = v(d2_b)/max(v(VDD), 0.2)
+bscale_d1    s_d1    0 v = v(d1_b)/max(v(VDD), 0.2)
+bscale_d0    s_d0    0 v = v(d0_b)/max(v(VDD), 0.2)
+bscale_a5    s_a5    0 v = v(a5_b)/max(v(VDD), 0.2)
+bscale_a4    s_a4    0 v = v(a4_b)/max(v(VDD), 0.2)
+bscale_a3    s_a3    0 v = v(a3_b)/max(v(VDD), 0.2)
+bscale_a2    s_a2    0 v = v(a2_b)/max(v(VDD), 0.2)
+bscale_a1    s_a1    0 v = v(a1_b)/max(v(VDD), 0.2)
+bscale_a0    s_a0    0 v = v(a0_b)/max(v(VDD), 0.2)
+bscale_mode  s_mode  0 v = v(mode_b)/max(v(VDD), 0.2)
+bscale_oeb   s_oeb   0 v = v(oeb_b)/max(v(VDD), 0.2)
+bscale_web   s_web   0 v = v(web_b)/max(v(VDD), 0.2)
+bscale_csb   s_csb   0 v = v(csb_b)/max(v(VDD), 0.2)
+bscale_ce    s_ce    0 v = v(ce_b)/max(v(VDD), 0.2)
+
+aadc [s_done s_d3 s_d2 s_d1 s_d0 s_a5 s_a4 s_a3 s_a2 s_a1 s_a0 s_mode s_oeb s_web s_csb s_ce]
 + [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce] pin_bridge
 actrl [l_done l_d3 l_d2 l_d1 l_d0 l_a5 l_a4 l_a3 l_a2 l_a1 l_a0 l_mode l_oeb l_web l_csb l_ce]
 + [l_oe l_wd3 l_wd2 l_wd1 l_wd0 l_ca1 l_ca0 l_ra3 l_ra2 l_ra1 l_ra0 l_mode_r l_we l_start] control
 adac [l_oe l_wd3 l_wd2 l_wd1 l_wd0 l_ca1 l_ca0 l_ra3 l_ra2 l_ra1 l_ra0 l_mode_r l_we l_start]
-+ [oe_d wd3_d wd2_d wd1_d wd0_d ca1_d ca0_d ra3_d ra2_d ra1_d ra0_d mode_r_d we_d start_d] net_bridge
++ [u_oe u_wd3 u_wd2 u_wd1 u_wd0 u_ca1 u_ca0 u_ra3 u_ra2 u_ra1 u_ra0 u_mode_r u_we u_start] net_bridge
 
-.model pin_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p input_load=2f
+* Control levels back to VDD
+bscale_oe     oe_d     0 v = v(u_oe)*v(VDD)
+bscale_wd3    wd3_d    0 v = v(u_wd3)*v(VDD)
+bscale_wd2    wd2_d    0 v = v(u_wd2)*v(VDD)
+bscale_wd1    wd1_d    0 v = v(u_wd1)*v(VDD)
+bscale_wd0    wd0_d    0 v = v(u_wd0)*v(VDD)
+bscale_ca1    ca1_d    0 v = v(u_ca1)*v(VDD)
+bscale_ca0    ca0_d    0 v = v(u_ca0)*v(VDD)
+bscale_ra3    ra3_d    0 v = v(u_ra3)*v(VDD)
+bscale_ra2    ra2_d    0 v = v(u_ra2)*v(VDD)
+bscale_ra1    ra1_d    0 v = v(u_ra1)*v(VDD)
+bscale_ra0    ra0_d    0 v = v(u_ra0)*v(VDD)
+bscale_mode_r mode_r_d 0 v = v(u_mode_r)*v(VDD)
+bscale_we     we_d     0 v = v(u_we)*v(VDD)
+bscale_start  start_d  0 v = v(u_start)*v(VDD)
+
+.model pin_bridge adc_bridge in_low=0.45 in_high=0.55 rise_delay=10p fall_delay=10p input_load=2f
 .model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=0.8n
-.model net_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+.model net_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------------------------
 *  Control net buffers
