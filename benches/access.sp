@@ -4,7 +4,8 @@
 
 .param vdd=1.2 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-.param tramp=200n tstart=210n tedge=100p
+* A short ramp from cells set by .ic, since only the invariants judge power-up
+.param tramp=10n tstart=20n tedge=100p
 
 .include harness.spice
 .include ../build/stimulus/access.sp

@@ -10,11 +10,10 @@
 .include ../spice/timing.spice
 
 * ------------------------------------------------------------------------------
-*  Supply ramp and macro
+*  Macro
 * ------------------------------------------------------------------------------
 
-vdd VDD 0 pwl(0 0 {tramp} {vdd})
-
+* Supply and pins come with the bench's stimulus
 xdut CE CSB WEB OEB MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD 0 veecap
 
 * ------------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 * ==============================================================================
 
 .param vdd=1.2 mode=0
-.param tcyc={mode > 0.5 ? 16n : 10n}
+* MODE changes between cycles, so every cycle is as long as a margin one
+.param tcyc=16n
 .param tramp=200n tstart=210n tedge=100p
 
 .include harness.spice

@@ -132,14 +132,28 @@ and the split 5% larger.
 
 **Timestep too small on the pin buffers in a 10 ns ramp.** The write runs at
 ss and ff with -40 C stopped within their 10 ns supply ramp, at the CE and
-OEB pin buffers that feed the control's bridges. Every whole-macro bench now
-ramps the supply over 200 ns, as the invariants bench does. This is not
-mended yet: with the slower ramp the sf_cold runs of the access, write and
-checkerboard benches stop at 172.85 ns instead, at the RA0 buffer behind its
-dac bridge, whose input sits at the nominal level while its supply ramps. The
-fix planned is to let the dac bridges follow the ramping supply, or to run
-the ramp at tight tolerances and the cycles at loose ones, and the rows stand
-open until then.
+OEB pin buffers that feed the control's bridges. With a 200 ns ramp the
+sf_cold runs of the access, write and checkerboard benches stopped at
+172.85 ns instead, at the RA0 buffer behind its dac bridge. The bridges,
+which worked at fixed levels, were suspected first and now work on levels
+scaled by the supply (each adc input is divided by V(VDD) ahead of
+thresholds of 0.45 and 0.55, and each dac output of 0 to 1 is multiplied by
+V(VDD)). The access run then passed, but the invariants run at sf_cold
+stopped at 172.97 ns, at DONE. Every node written near the stop showed the
+cause (runs/sf_cold_ramp_stop.txt). The bit cells have no mismatch in these
+runs, so at sf_cold they stayed at their metastable point, half the supply,
+through the slow ramp, and all 272 began to resolve at once near 0.93 V.
+Every whole-macro bench now sets each cell and output latch by ``.ic``, to a
+fixed scatter of states in the invariants bench, as mismatch would in
+silicon.
+
+**Full-supply operating point dearer than a ramp.** Started at full supply
+from cells set by ``.ic``, the whole macro's operating point failed dynamic
+gmin stepping and spent over 10 minutes in true gmin stepping. Source
+stepping alone converged, but took about 90 s of CPU, more than the 200 ns
+ramp it was meant to save. The benches other than the invariants therefore
+start at 0 V with every cell and output latch set by ``.ic`` and bring the
+supply up in 10 ns, and the cells keep their content through it.
 
 6. Whole-macro measurements
 ---------------------------
