@@ -9,9 +9,9 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim stimulus logic reset test check clean
+.PHONY: all netlists layout picture cosim stimulus logic reset test check clean
 
-all: netlists cosim stimulus
+all: netlists layout cosim stimulus
 
 # ------------------------------------------------------------------------------
 #  Leaf cells
@@ -26,6 +26,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory' -o $(@D) $< >/dev/null
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+ /+ /' -e '/^\.end$$/d' $@
 	test -s $@
+
+# ------------------------------------------------------------------------------
+#  Drawn core
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+LAYOUTS    := $(addprefix $(BUILD)/layout/,bitcell.gds replica_cell.gds array.gds)
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py $(BUILD)/layout
+
+# The picture is committed, so it is remade only on request
+picture: $(BUILD)/layout/array.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/array.png
 
 # ------------------------------------------------------------------------------
 #  Access control for d_cosim

@@ -288,16 +288,16 @@ Xcell_15_15 BL15 BLB15 WL15 VDD VSS bitcell
 *  Replica column
 * ------------------------------------------------------------------------------
 
-* Four cells pull RBL down, so it falls about four times faster than a bitline.
-* The rest have their pass gates off and load RBL as a real column does.
+* Eight cells pull RBL down, so it falls about eight times faster than a
+* bitline. The rest have their pass gates off and load RBL as a real column does.
 Xreplica_0  RBL RWL VDD VSS replica_cell
 Xreplica_1  RBL RWL VDD VSS replica_cell
 Xreplica_2  RBL RWL VDD VSS replica_cell
 Xreplica_3  RBL RWL VDD VSS replica_cell
-Xreplica_4  RBL VSS VDD VSS replica_cell
-Xreplica_5  RBL VSS VDD VSS replica_cell
-Xreplica_6  RBL VSS VDD VSS replica_cell
-Xreplica_7  RBL VSS VDD VSS replica_cell
+Xreplica_4  RBL RWL VDD VSS replica_cell
+Xreplica_5  RBL RWL VDD VSS replica_cell
+Xreplica_6  RBL RWL VDD VSS replica_cell
+Xreplica_7  RBL RWL VDD VSS replica_cell
 Xreplica_8  RBL VSS VDD VSS replica_cell
 Xreplica_9  RBL VSS VDD VSS replica_cell
 Xreplica_10 RBL VSS VDD VSS replica_cell
@@ -306,64 +306,5 @@ Xreplica_12 RBL VSS VDD VSS replica_cell
 Xreplica_13 RBL VSS VDD VSS replica_cell
 Xreplica_14 RBL VSS VDD VSS replica_cell
 Xreplica_15 RBL VSS VDD VSS replica_cell
-
-* ------------------------------------------------------------------------------
-*  Wire loads
-* ------------------------------------------------------------------------------
-
-* Bitlines: about 80 um of Metal2 at 0.15 fF/um, beside their cell junctions
-Xwire_bl0   BL0   VSS cparasitic C=12f
-Xwire_blb0  BLB0  VSS cparasitic C=12f
-Xwire_bl1   BL1   VSS cparasitic C=12f
-Xwire_blb1  BLB1  VSS cparasitic C=12f
-Xwire_bl2   BL2   VSS cparasitic C=12f
-Xwire_blb2  BLB2  VSS cparasitic C=12f
-Xwire_bl3   BL3   VSS cparasitic C=12f
-Xwire_blb3  BLB3  VSS cparasitic C=12f
-Xwire_bl4   BL4   VSS cparasitic C=12f
-Xwire_blb4  BLB4  VSS cparasitic C=12f
-Xwire_bl5   BL5   VSS cparasitic C=12f
-Xwire_blb5  BLB5  VSS cparasitic C=12f
-Xwire_bl6   BL6   VSS cparasitic C=12f
-Xwire_blb6  BLB6  VSS cparasitic C=12f
-Xwire_bl7   BL7   VSS cparasitic C=12f
-Xwire_blb7  BLB7  VSS cparasitic C=12f
-Xwire_bl8   BL8   VSS cparasitic C=12f
-Xwire_blb8  BLB8  VSS cparasitic C=12f
-Xwire_bl9   BL9   VSS cparasitic C=12f
-Xwire_blb9  BLB9  VSS cparasitic C=12f
-Xwire_bl10  BL10  VSS cparasitic C=12f
-Xwire_blb10 BLB10 VSS cparasitic C=12f
-Xwire_bl11  BL11  VSS cparasitic C=12f
-Xwire_blb11 BLB11 VSS cparasitic C=12f
-Xwire_bl12  BL12  VSS cparasitic C=12f
-Xwire_blb12 BLB12 VSS cparasitic C=12f
-Xwire_bl13  BL13  VSS cparasitic C=12f
-Xwire_blb13 BLB13 VSS cparasitic C=12f
-Xwire_bl14  BL14  VSS cparasitic C=12f
-Xwire_blb14 BLB14 VSS cparasitic C=12f
-Xwire_bl15  BL15  VSS cparasitic C=12f
-Xwire_blb15 BLB15 VSS cparasitic C=12f
-Xwire_rbl   RBL   VSS cparasitic C=12f
-
-* Wordlines: about 61 um of wire at 0.15 fF/um
-Xwire_wl0   WL0   VSS cparasitic C=9f
-Xwire_wl1   WL1   VSS cparasitic C=9f
-Xwire_wl2   WL2   VSS cparasitic C=9f
-Xwire_wl3   WL3   VSS cparasitic C=9f
-Xwire_wl4   WL4   VSS cparasitic C=9f
-Xwire_wl5   WL5   VSS cparasitic C=9f
-Xwire_wl6   WL6   VSS cparasitic C=9f
-Xwire_wl7   WL7   VSS cparasitic C=9f
-Xwire_wl8   WL8   VSS cparasitic C=9f
-Xwire_wl9   WL9   VSS cparasitic C=9f
-Xwire_wl10  WL10  VSS cparasitic C=9f
-Xwire_wl11  WL11  VSS cparasitic C=9f
-Xwire_wl12  WL12  VSS cparasitic C=9f
-Xwire_wl13  WL13  VSS cparasitic C=9f
-Xwire_wl14  WL14  VSS cparasitic C=9f
-Xwire_wl15  WL15  VSS cparasitic C=9f
-* Replica wordline: four rows of the replica column, about 20 um
-Xwire_rwl   RWL   VSS cparasitic C=3f
 
 .ends array

@@ -45,17 +45,9 @@ C {lab_pin.sym} 680 80 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 720 110 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 720 80 0 1 {name=l24 lab=VSS}
 T {mirror of MPG1, off, kept for matching} 760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=CM model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=CM model=cap_cmim w=2.3e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 230 0 1 {name=l25 lab=Q}
 C {lab_pin.sym} 200 290 0 1 {name=l26 lab=VDD}
-T {coupling: 2.3 um square, 7.5 fF at cap bcs, so 18.9 fC at fs_hot} 260 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=CW1 model=cparasitic C=0.3f m=1 spiceprefix=X}
-C {lab_pin.sym} 700 230 0 1 {name=l27 lab=Q}
-C {lab_pin.sym} 700 290 0 1 {name=l28 lab=VSS}
-T {node wire, about 3 um} 760 230 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=CW2 model=cparasitic C=0.3f m=1 spiceprefix=X}
-C {lab_pin.sym} 700 370 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 700 430 0 1 {name=l30 lab=VSS}
-T {node wire, about 3 um} 760 370 0 0 0.25 0.25 {}
+T {coupling: 2.3 by 2.6 um, the most that the 3.8 by 5 um pitch holds, 8.5 fF at cap bcs} 260 230 0 0 0.25 0.25 {}
 T {All lengths are minimum. Longer sg13_lv devices leak more, and a longer pull-up slows the rising node of a write.} 0 440 0 0 0.25 0.25 {}
 T {QB is tied to VDD, so Q reads 0 and RBL discharges through MPG1 and MPD1 as in a read.} 0 480 0 0 0.25 0.25 {}
