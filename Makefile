@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout picture cosim stimulus logic reset test check clean
+.PHONY: all netlists layout picture cosim stimulus logic reset test check check-array clean
 
 all: netlists layout cosim stimulus
 
@@ -88,9 +88,13 @@ test: all
 	python3 -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; the open rows are printed after the run
-check: test
+check: test check-array
 	@status=0; signoff run signoff/veecap.toml || status=$$?; \
 	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The drawn array, its DRC, LVS, extraction and planted layout fault
+check-array: layout netlists
+	signoff run signoff/array.toml
 
 clean:
 	rm -rf $(BUILD)
