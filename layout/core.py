@@ -128,13 +128,12 @@ def label(cell, layout, metal, text, x, y):
     cell.shapes(layout.layer(number, PIN_PURPOSE)).insert(db.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
 
 
-def risers(cell, layers, left=True, right=True):
-    chosen = [side for side, wanted in zip((0, 1), (left, right)) if wanted]
-    for side in chosen:
-        for via in ("Via2", "Via3", "Via4"):
-            cell.shapes(layers[via]).insert(db.DBox(*RISERS[side]))
-        for metal in ("Metal3", "Metal4"):
-            cell.shapes(layers[metal]).insert(db.DBox(*RISER_PADS[side]))
+def risers(cell, layers):
+    for via, pad in zip(RISERS, RISER_PADS):
+        for name in ("Via2", "Via3", "Via4"):
+            cell.shapes(layers[name]).insert(db.DBox(*via))
+        for name in ("Metal3", "Metal4"):
+            cell.shapes(layers[name]).insert(db.DBox(*pad))
 
 # ------------------------------------------------------------------------------
 #  Bit cell
@@ -221,8 +220,9 @@ def array(layout, layers, bit, replica):
         shapes["Via2"].append((x - 0.095, top + 1.6, x + 0.095, top + 1.79))
     shapes["Metal3"] += [(-0.3, top + 0.5, outer + 0.9, top + 0.9), (-0.3, top + 1.5, outer + 0.9, top + 1.9)]
 
-    # Replica wordline on the outer edge, rows 0 to 7; rows 8 to 15 hold their gates on VSS
-    # The line sits 0.9 um from RBL, as a neighbouring BLB does from a BLB.
+    # Replica wordline outside the replica column, rows 0 to 7, and VSS for the
+    # gates of rows 8 to 15. The line sits 0.9 um from RBL, as the next column's
+    # BLB does from a BLB.
     split = ACTIVE_RWL * HEIGHT
     line = outer + 0.6
     shapes["Metal2"] += [(line - 0.15, 1.0, line + 0.15, split - HEIGHT + 1.5),
