@@ -109,3 +109,43 @@ In signoff/veecap.toml the bit cell, the replica cell and the array carry
 their layouts. The array is listed whole, so every bench that reaches it
 simulates the extracted array, and the qcrit bench simulates the extracted
 bit cell.
+
+4. Extracted loads
+------------------
+
+The wiring capacitance that Magic extracts from the array is given below, as
+the sum of every capacitor on the net. Junction and gate capacitance is not
+included, since the device models carry it. The schematic estimates that the
+drawn array replaces are given beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 22 24
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+     - Largest part
+   * - BL0 to BL15
+     - 21.9 to 22.1
+     - 12
+     - VSS line and node Q
+   * - BLB0 to BLB15
+     - 18.0
+     - 12
+     - node QB
+   * - WL0 to WL15
+     - 16.0 to 16.1
+     - 9
+     - VSS and node QB
+   * - RBL
+     - 17.0
+     - 12
+     - replica nodes and VSS
+   * - RWL
+     - 5.7
+     - 3
+     - RBL and VSS
+
+Cells at the array's edges differ from inner ones by under 1%, because every
+cell is complete on its own and the shared contacts are drawn whole.
