@@ -145,7 +145,7 @@ drawn array replaces are given beside them.
    * - RWL
      - 5.7
      - 3
-     - RBL and VSS
+     - VSS and RBL
 
 Cells at the array's edges differ from inner ones by under 1%, because every
 cell is complete on its own and the shared contacts are drawn whole.
