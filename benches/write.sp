@@ -12,25 +12,26 @@
 
 .tran 100p {tstart+ncycles*tcyc} 0 1n
 
+* Cell nodes by the flat names of the extracted array
 .control
 save v(VDD) v(TCYC) v(TSTART) v(xdut.xcore.WL15) v(xdut.xcore.WEN) v(xdut.xcore.PCHB)
-+ v(xdut.xcore.xarray.xcell_15_3.Q) v(xdut.xcore.xarray.xcell_15_3.QB)
-+ v(xdut.xcore.xarray.xcell_15_7.Q) v(xdut.xcore.xarray.xcell_15_7.QB)
-+ v(xdut.xcore.xarray.xcell_15_11.Q) v(xdut.xcore.xarray.xcell_15_11.QB)
-+ v(xdut.xcore.xarray.xcell_15_15.Q) v(xdut.xcore.xarray.xcell_15_15.QB)
++ v(xdut.xcore.xarray.xcell_15_3_Q) v(xdut.xcore.xarray.xcell_15_3_QB)
++ v(xdut.xcore.xarray.xcell_15_7_Q) v(xdut.xcore.xarray.xcell_15_7_QB)
++ v(xdut.xcore.xarray.xcell_15_11_Q) v(xdut.xcore.xarray.xcell_15_11_QB)
++ v(xdut.xcore.xarray.xcell_15_15_Q) v(xdut.xcore.xarray.xcell_15_15_QB)
 run
 set wr_singlescale
 set wr_vecnames
 let wl15 = v(xdut.xcore.WL15)
 let wen = v(xdut.xcore.WEN)
 let pchb = v(xdut.xcore.PCHB)
-let q3 = v(xdut.xcore.xarray.xcell_15_3.Q)
-let qb3 = v(xdut.xcore.xarray.xcell_15_3.QB)
-let q7 = v(xdut.xcore.xarray.xcell_15_7.Q)
-let qb7 = v(xdut.xcore.xarray.xcell_15_7.QB)
-let q11 = v(xdut.xcore.xarray.xcell_15_11.Q)
-let qb11 = v(xdut.xcore.xarray.xcell_15_11.QB)
-let q15 = v(xdut.xcore.xarray.xcell_15_15.Q)
-let qb15 = v(xdut.xcore.xarray.xcell_15_15.QB)
+let q3 = v(xdut.xcore.xarray.xcell_15_3_Q)
+let qb3 = v(xdut.xcore.xarray.xcell_15_3_QB)
+let q7 = v(xdut.xcore.xarray.xcell_15_7_Q)
+let qb7 = v(xdut.xcore.xarray.xcell_15_7_QB)
+let q11 = v(xdut.xcore.xarray.xcell_15_11_Q)
+let qb11 = v(xdut.xcore.xarray.xcell_15_11_QB)
+let q15 = v(xdut.xcore.xarray.xcell_15_15_Q)
+let qb15 = v(xdut.xcore.xarray.xcell_15_15_QB)
 wrdata write.txt v(VDD) v(TCYC) v(TSTART) wl15 wen pchb q3 qb3 q7 qb7 q11 qb11 q15 qb15
 .endc

@@ -11,7 +11,7 @@ def ic_levels(lines):
     """Cell name to the level of its Q node, from .ic lines."""
     found = {}
     for line in lines:
-        match = re.match(r"\.ic v\(xdut\.xcore\.xarray\.(xcell_\d+_\d+)\.Q\)=\{(\d)\*vdd\} v\(.*\.QB\)=\{(\d)\*vdd\}", line)
+        match = re.match(r"\.ic v\(xdut\.xcore\.xarray\.(xcell_\d+_\d+)_Q\)=\{(\d)\*vdd\} v\(.*_QB\)=\{(\d)\*vdd\}", line)
         if match:
             assert match[2] != match[3]
             found[match[1]] = int(match[2])

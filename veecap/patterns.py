@@ -143,13 +143,16 @@ def levels(cycles, pin):
 
 
 def start_state(content):
-    """.ic lines for every bit cell and output latch, from word contents (absent words hold 0)."""
+    """.ic lines for every bit cell and output latch, from word contents (absent words hold 0).
+
+    The cell nodes carry the flat names of the extracted array (xcell_R_C_Q),
+    which a schematic array does not have."""
     lines = []
     for row in range(16):
         for column in range(16):
             bit = content.get(row * 4 + (column & 3), 0) >> (column >> 2) & 1
             cell = f"xdut.xcore.xarray.xcell_{row}_{column}"
-            lines.append(f".ic v({cell}.Q)={{{bit}*vdd}} v({cell}.QB)={{{1 - bit}*vdd}}")
+            lines.append(f".ic v({cell}_Q)={{{bit}*vdd}} v({cell}_QB)={{{1 - bit}*vdd}}")
     for bit in range(4):
         latch = f"xdut.xcore.xcolumn{bit}.xol"
         lines.append(f".ic v({latch}.M)=0 v({latch}.MB)={{vdd}}")
