@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout picture cosim stimulus logic reset test check check-array clean
+.PHONY: all netlists layout picture cosim stimulus logic reset test check clean
 
 all: netlists layout cosim stimulus
 
@@ -87,14 +87,13 @@ $(BUILD)/logic/%: tb/%.sv rtl/veecap_ctrl.sv
 test: all
 	python3 -m pytest -q tests
 
-# Only SIGNOFF PASS is signed off; the open rows are printed after the run
-check: test check-array
-	@status=0; signoff run signoff/veecap.toml || status=$$?; \
+# Only SIGNOFF PASS is signed off; both configurations run whatever the first
+# gives, and the open rows are printed after them
+check: test
+	@status=0; \
+	signoff run signoff/array.toml || status=$$?; \
+	signoff run signoff/veecap.toml || status=$$?; \
 	echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
-
-# The drawn array, its DRC, LVS, extraction and planted layout fault
-check-array: layout netlists
-	signoff run signoff/array.toml
 
 clean:
 	rm -rf $(BUILD)
