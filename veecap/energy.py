@@ -9,17 +9,33 @@ from .access import selected_columns
 from .function import timing, vector
 
 
-def measure_table(table, cycles):
-    """Supply energy of the last read cycle, CE edge to CE edge, and the bitline swing."""
-    time, supply, current = table["time"], vector(table, "vdd"), vector(table, "ivdd")
+def read_window(table, cycles):
+    """Index, start and end of the last read cycle, CE edge to CE edge."""
     tcyc, tstart = timing(table)
-    index = max(number for number, cycle in enumerate(cycles) if cycle.op == "read")
+    reads = [number for number, cycle in enumerate(cycles) if cycle.op == "read"]
+    if not reads:
+        raise waves.WaveError("the sequence has no read")
+    index = reads[-1]
     begin, end = tstart + index * tcyc, tstart + (index + 1) * tcyc
-    if end > time[-1]:
+    if end > table["time"][-1]:
         raise waves.WaveError("the run ends before the read cycle does")
+    return index, begin, end
+
+
+def supply_energy(time, supply, current, begin, end):
+    """Energy of the supply into a load that draws current, over [begin, end]."""
     window = (time >= begin) & (time <= end)
-    # ngspice gives a source's current into its positive node, so delivered power is -v i
-    energy = -np.trapezoid(supply[window] * current[window], time[window])
+    return float(np.trapezoid(supply[window] * current[window], time[window]))
+
+
+def measure_table(table, cycles):
+    """Supply energy of the last read cycle and the bitline swing at wordline fall."""
+    time, supply = table["time"], vector(table, "vdd")
+    index, begin, end = read_window(table, cycles)
+
+    # ngspice gives a source's current into its positive node, so the load draws -i
+    energy = supply_energy(time, supply, -vector(table, "ivdd"), begin, end)
+
     addr = cycles[index].addr
     wordline = vector(table, f"wl{addr >> 2}")
     rail = waves.at(time, supply, begin)
@@ -29,6 +45,17 @@ def measure_table(table, cycles):
     swing = max(rail - min(waves.at(time, vector(table, f"bl{column}"), fall), waves.at(time, vector(table, f"blb{column}"), fall))
                 for column in selected_columns(addr))
     return {"read_pj": energy * 1e12, "bitline_swing_mv": swing * 1e3}
+
+
+def block_energies(table, cycles, blocks):
+    """Energy of the last read for each block, from sense sources named i_<block>.
+
+    A sense source lies between the supply and its block, positive node at the
+    supply, so its current is the block's own draw.
+    """
+    time, supply = table["time"], vector(table, "vdd")
+    _, begin, end = read_window(table, cycles)
+    return {block: supply_energy(time, supply, vector(table, f"i_{block}"), begin, end) * 1e12 for block in blocks}
 
 
 def measure(folder):
