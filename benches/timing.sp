@@ -59,11 +59,11 @@ xdone  done_n DONE VDD 0 sg13g2_inv_1
 *  Blocks under test
 * ------------------------------------------------------------------------------
 
-xrowdec RA0 RA1 RA2 RA3 EN
+xrowdec RA0 RA1 RA2 RA3 WLE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL VDD 0 rowdec
 
-xtiming START WE MODE_R RBL RWL PCHB EN WEN SAE LOAD DONE VDD 0 timing
+xtiming START WE MODE_R RBL RWL PCHB WLE WEN SAE LOAD DONE VDD 0 timing
 
 xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -372,20 +372,6 @@ xload_done  done_sink  DONE  VDD 0 sg13g2_inv_1
 + v(xarray.xcell_15_13.q)={vdd} v(xarray.xcell_15_13.qb)=0
 + v(xarray.xcell_15_14.q)=0 v(xarray.xcell_15_14.qb)={vdd}
 + v(xarray.xcell_15_15.q)={vdd} v(xarray.xcell_15_15.qb)=0
-.ic v(xrowdec.xload0.q)=0 v(xrowdec.xload0.qb)={vdd}
-+ v(xrowdec.xload1.q)=0 v(xrowdec.xload1.qb)={vdd}
-+ v(xrowdec.xload2.q)=0 v(xrowdec.xload2.qb)={vdd}
-+ v(xrowdec.xload3.q)=0 v(xrowdec.xload3.qb)={vdd}
-+ v(xrowdec.xload4.q)=0 v(xrowdec.xload4.qb)={vdd}
-+ v(xrowdec.xload5.q)=0 v(xrowdec.xload5.qb)={vdd}
-+ v(xrowdec.xload6.q)=0 v(xrowdec.xload6.qb)={vdd}
-+ v(xrowdec.xload7.q)=0 v(xrowdec.xload7.qb)={vdd}
-+ v(xrowdec.xload8.q)=0 v(xrowdec.xload8.qb)={vdd}
-+ v(xrowdec.xload9.q)=0 v(xrowdec.xload9.qb)={vdd}
-+ v(xrowdec.xload10.q)=0 v(xrowdec.xload10.qb)={vdd}
-+ v(xrowdec.xload11.q)=0 v(xrowdec.xload11.qb)={vdd}
-+ v(xrowdec.xload12.q)=0 v(xrowdec.xload12.qb)={vdd}
-+ v(xrowdec.xload13.q)=0 v(xrowdec.xload13.qb)={vdd}
 
 * ------------------------------------------------------------------------------
 *  Run and figures
@@ -393,10 +379,10 @@ xload_done  done_sink  DONE  VDD 0 sg13g2_inv_1
 
 .tran 2p {tstop} 0 10p uic
 
-.save v(VDD) v(CE) v(START) v(DONE) v(PCHB) v(EN) v(WEN) v(SAE) v(LOAD) v(RWL) v(RBL)
-+ v(BL0) v(BLB0) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7)
+.save v(VDD) v(CE) v(START) v(DONE) v(PCHB) v(WLE) v(WEN) v(SAE) v(LOAD) v(RWL) v(RBL)
++ v(BL0) v(BLB0) v(BL1) v(BLB1) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7)
 + v(WL8) v(WL9) v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15)
-+ v(xtiming.rtrip) v(xtiming.stop) v(Q0)
++ v(xtiming.rtrip_gate) v(xtiming.fired) v(Q0)
 
 .control
 run
@@ -414,11 +400,15 @@ meas tran wlr_up    when v(WL5)=$&half rise=1 td=$&ce1
 meas tran wlr_down  when v(WL5)=$&half fall=1 td=$&ce1
 meas tran rwl1_up   when v(RWL)=$&half rise=1 td=$&ce1
 meas tran rwl1_down when v(RWL)=$&half fall=1 td=$&ce1
-meas tran trip1     when v(xtiming.rtrip)=$&half rise=1 td=$&ce1
-meas tran stop1     when v(xtiming.stop)=$&half rise=1 td=$&ce1
+meas tran trip1     when v(xtiming.rtrip_gate)=$&half rise=1 td=$&ce1
+meas tran stop1     when v(xtiming.fired)=$&half rise=1 td=$&ce1
 meas tran sae1      when v(SAE)=$&half rise=1 td=$&ce1
 meas tran bl_sae    find v(BL0)  at=$&sae1
 meas tran blb_sae   find v(BLB0) at=$&sae1
+meas tran bl_wl     find v(BL0)  at=$&wlr_down
+meas tran blb_wl    find v(BLB0) at=$&wlr_down
+meas tran bl1_wl    find v(BL1)  at=$&wlr_down
+meas tran blb1_wl   find v(BLB1) at=$&wlr_down
 meas tran load1     when v(LOAD)=$&half rise=1 td=$&ce1
 meas tran done1     when v(DONE)=$&half rise=1 td=$&ce1
 
@@ -428,8 +418,8 @@ meas tran wlw_up    when v(WL10)=$&half rise=1 td=$&ce2
 meas tran wlw_down  when v(WL10)=$&half fall=1 td=$&ce2
 meas tran rwl2_up   when v(RWL)=$&half rise=1 td=$&ce2
 meas tran rwl2_down when v(RWL)=$&half fall=1 td=$&ce2
-meas tran trip2     when v(xtiming.rtrip)=$&half rise=1 td=$&ce2
-meas tran stop2     when v(xtiming.stop)=$&half rise=1 td=$&ce2
+meas tran trip2     when v(xtiming.rtrip_gate)=$&half rise=1 td=$&ce2
+meas tran stop2     when v(xtiming.fired)=$&half rise=1 td=$&ce2
 meas tran ce3       when v(CE)=$&half rise=3
 meas tran done_ce2  find v(DONE) at=$&ce2
 meas tran done_ce3  find v(DONE) at=$&ce3
@@ -455,6 +445,9 @@ let skew_read_ps     = (rwl1_up - wlr_up)*1e12
 let skew_fall_ps     = (rwl1_down - wlr_down)*1e12
 let wl_to_sae_ns     = (sae1 - wlr_up)*1e9
 let split_mv         = abs(bl_sae - blb_sae)*1e3
+let swing_mv         = (vd - (bl_wl + blb_wl - abs(bl_wl - blb_wl))/2)*1e3
+let swing_other_mv   = (vd - (bl1_wl + blb1_wl - abs(bl1_wl - blb1_wl))/2)*1e3
+let wl_after_sae_ps  = (wlr_down - sae1)*1e12
 let start_to_pchb_ns = (pchb1 - start1)*1e9
 let ce_to_start_ns   = (start1 - ce1)*1e9
 let wl_to_trip_ns    = (trip1 - wlr_up)*1e9
@@ -464,7 +457,7 @@ let sae_to_load_ns   = (load1 - sae1)*1e9
 let ce_to_done_ns    = (done1 - ce1)*1e9
 
 print wl_read_ns wl_write_ns skew_read_ps skew_write_ps skew_fall_ps
-print wl_to_sae_ns split_mv start_to_pchb_ns order_errors
+print wl_to_sae_ns split_mv swing_mv swing_other_mv wl_after_sae_ps start_to_pchb_ns order_errors
 print ce_to_start_ns wl_to_trip_ns read_tap_ns write_tap_ns sae_to_load_ns ce_to_done_ns
 .endc
 

@@ -288,16 +288,16 @@ Xcell_15_15 BL15 BLB15 WL15 VDD VSS bitcell
 *  Replica column
 * ------------------------------------------------------------------------------
 
-* Four cells pull RBL down, so it falls about four times faster than a bitline.
+* Eight cells pull RBL down, so it falls about eight times faster than a bitline.
 * The rest have their pass gates off and load RBL as a real column does.
 Xreplica_0  RBL RWL VDD VSS replica_cell
 Xreplica_1  RBL RWL VDD VSS replica_cell
 Xreplica_2  RBL RWL VDD VSS replica_cell
 Xreplica_3  RBL RWL VDD VSS replica_cell
-Xreplica_4  RBL VSS VDD VSS replica_cell
-Xreplica_5  RBL VSS VDD VSS replica_cell
-Xreplica_6  RBL VSS VDD VSS replica_cell
-Xreplica_7  RBL VSS VDD VSS replica_cell
+Xreplica_4  RBL RWL VDD VSS replica_cell
+Xreplica_5  RBL RWL VDD VSS replica_cell
+Xreplica_6  RBL RWL VDD VSS replica_cell
+Xreplica_7  RBL RWL VDD VSS replica_cell
 Xreplica_8  RBL VSS VDD VSS replica_cell
 Xreplica_9  RBL VSS VDD VSS replica_cell
 Xreplica_10 RBL VSS VDD VSS replica_cell
@@ -363,7 +363,7 @@ Xwire_wl12  WL12  VSS cparasitic C=9f
 Xwire_wl13  WL13  VSS cparasitic C=9f
 Xwire_wl14  WL14  VSS cparasitic C=9f
 Xwire_wl15  WL15  VSS cparasitic C=9f
-* Replica wordline: four rows of the replica column, about 20 um
-Xwire_rwl   RWL   VSS cparasitic C=3f
+* Replica wordline: eight rows of the replica column, about 40 um
+Xwire_rwl   RWL   VSS cparasitic C=6f
 
 .ends array

@@ -2,28 +2,30 @@
 *  timing.spice   self-timing with replica bitline and taps
 * ==============================================================================
 
-.subckt timing START WE MODE_R RBL RWL PCHB EN WEN SAE LOAD DONE VDD VSS
+.subckt timing START WE MODE_R RBL RWL PCHB WLE WEN SAE LOAD DONE VDD VSS
 
 * ------------------------------------------------------------------------------
 *  Input buffers
 * ------------------------------------------------------------------------------
 
-xstart_inv  START      startb     VDD VSS inverter
+* START drives the precharge drivers through one stage of its own
+xstart_inv  START      startb     VDD VSS driver
 xactive     startb     active     VDD VSS inverter
 xwe_inv     WE         web        VDD VSS inverter
 xwe_buf     web        we_int     VDD VSS inverter
 xmode_inv   MODE_R     modeb      VDD VSS inverter
 xmode_buf   modeb      mode_int   VDD VSS inverter
 
+* Low through a fast read, held for the whole cycle
+xfast_nand  web        modeb      not_fast   VDD VSS nand2
+
 * ------------------------------------------------------------------------------
 *  Precharge release
 * ------------------------------------------------------------------------------
 
-xpchb_pre   active     pchb_pre   VDD VSS driver
-
 * Two drivers for about 70 fF of precharge gates and wire
-xpchb_drv0  pchb_pre   PCHB       VDD VSS driver
-xpchb_drv1  pchb_pre   PCHB       VDD VSS driver
+xpchb_drv0  startb     PCHB       VDD VSS driver
+xpchb_drv1  startb     PCHB       VDD VSS driver
 xrbl_pre    RBL        PCHB       VDD     replica_precharge
 
 * PCHB across the macro: about 61 um at 0.15 fF/um
@@ -35,31 +37,29 @@ xpchb_sense PCHB       pchb_offb  VDD VSS inverter
 xpchb_off   pchb_offb  pchb_off   VDD VSS inverter
 
 * ------------------------------------------------------------------------------
-*  Wordline enable
-* ------------------------------------------------------------------------------
-
-xstop_inv   stop       stopb      VDD VSS inverter
-xen_nand    active     pchb_off   stopb   enb VDD VSS nand3
-xen_drv     enb        EN         VDD VSS driver
-
-* ------------------------------------------------------------------------------
-*  Replica trip and read tap
+*  Replica trip
 * ------------------------------------------------------------------------------
 
 * RBL stays low until the precharge returns, so every stop below holds
 * without a latch and the block has no state to clear at power-up
-xtrip       RBL        rtrip      VDD VSS inverter
+
+* A fast read ends here, one stage from RBL, on WLE and SAE together
+xrbl_stop   not_fast   RBL        rbl_stop   VDD VSS trip_nor2
+xrbl_ok     rbl_stop   rbl_ok     VDD VSS inverter
+
+* The taps start from a trip of their own
 xtrip_gate  RBL        rtrip_gate VDD VSS inverter
 
-* The delayed taps are gated with a second trip inverter as well, so that every
-* stop falls as soon as RBL recovers and DONE does not wait for the delay
-* lines to clear
-* Margin mode waits 1 more stage
-xread_delay1  rtrip      read_late  VDD VSS delay_stage
+* ------------------------------------------------------------------------------
+*  Margin read tap
+* ------------------------------------------------------------------------------
 
-xread_fast  rtrip      modeb      read_fastb VDD VSS nand2
-xread_late  read_late  mode_int   rtrip_gate read_lateb VDD VSS nand3
-xread_stop  read_fastb read_lateb read_stop  VDD VSS nand2
+* Gated by the mode, so its delay stage stays still in fast reads
+xmargin_gate  rtrip_gate mode_int   margin_gateb VDD VSS nand2
+xmargin_go    margin_gateb margin_go VDD VSS inverter
+xmargin_delay margin_go  read_late  VDD VSS delay_stage
+xmargin_ok    read_late  web        margin_ok  VDD VSS nand2
+xmargin_stop  margin_ok  margin_stop VDD VSS inverter
 
 * ------------------------------------------------------------------------------
 *  Write tap
@@ -67,7 +67,7 @@ xread_stop  read_fastb read_lateb read_stop  VDD VSS nand2
 
 * The write chain starts only in a write, since its eight loaded stages
 * toggling in every read cost about half a picojoule
-xwrite_gate    rtrip      we_int       write_gateb VDD VSS nand2
+xwrite_gate    rtrip_gate we_int       write_gateb VDD VSS nand2
 xwrite_go      write_gateb write_go    VDD VSS inverter
 
 * Fast write pulse
@@ -82,31 +82,40 @@ xwrite_extra2  write_extra1 write_extra2 VDD VSS delay_stage
 xwrite_extra3  write_extra2 write_extra3 VDD VSS delay_stage
 xwrite_extra4  write_extra3 write_late VDD VSS delay_stage
 
+* Gated with the trip as well, so that the stop falls as soon as RBL
+* recovers and DONE does not wait for the delay lines to clear
 xwrite_fast  write_fast  modeb      rtrip_gate write_fastb VDD VSS nand3
 xwrite_late  write_late  mode_int   rtrip_gate write_lateb VDD VSS nand3
 xwrite_stop  write_fastb write_lateb write_stop VDD VSS nand2
+xwrite_ok    write_stop  write_ok   VDD VSS inverter
 
 * ------------------------------------------------------------------------------
-*  Stop select
+*  Wordline enable
 * ------------------------------------------------------------------------------
 
-xstop_read  read_stop  web        stop_readb  VDD VSS nand2
-xstop_write write_stop we_int     stop_writeb VDD VSS nand2
-xstop       stop_readb stop_writeb stop       VDD VSS nand2
+* WLE reaches every row driver directly. It rises once the precharge is off
+* and falls on the first stop, so a fast read wordline ends three stages
+* after RBL trips instead of going back through the predecoders.
+xwl_hold    pchb_off   margin_ok  write_ok   wl_hold VDD VSS nand3_wide
+xwle        wl_hold    rbl_stop   WLE        VDD VSS nor2_wide
 
 * ------------------------------------------------------------------------------
 *  Sense enable and output latch load
 * ------------------------------------------------------------------------------
 
-xsae_nand   web        read_stop  active  saeb VDD VSS nand3
+* Both read stops fire in reads only. SAE falls once RBL is precharged again,
+* after the sense amplifiers have long resolved.
+xsae_nor    rbl_stop   margin_stop saeb      VDD VSS nor2
 xsae_drv    saeb       SAE        VDD VSS driver
 Xwire_sae   SAE        VSS        cparasitic C=9f
 
-* LOAD opens once the sense amplifiers have resolved and closes at DONE
-xload_delay1  SAE        sae_late   VDD VSS delay_stage
-
-xload_nand  sae_late   doneb      loadb   VDD VSS nand2
-xload_drv   loadb      LOAD       VDD VSS driver
+* LOAD opens four stages after SAE and closes with it. The output latch takes
+* no value while both sense outputs are still high, so LOAD need not wait for
+* the full resolution.
+xload_delay1  SAE        sae_delay1 VDD VSS inverter
+xload_delay2  sae_delay1 sae_delay2 VDD VSS inverter
+xload_delay3  sae_delay2 loadb      VDD VSS inverter
+xload_drv   loadb      LOAD       VDD VSS inverter
 Xwire_load  LOAD       VSS        cparasitic C=9f
 
 * ------------------------------------------------------------------------------
@@ -117,8 +126,9 @@ Xwire_load  LOAD       VSS        cparasitic C=9f
 * the bitlines only after the cells are closed
 xready_nand active     pchb_off   readyb  VDD VSS nand2
 xready      readyb     ready      VDD VSS inverter
+xfired      rbl_ok     margin_ok  write_ok   fired VDD VSS nand3
 xrwl_low    RWL        rwl_low    VDD VSS inverter
-xend_nand   stop       rwl_low    endb    VDD VSS nand2
+xend_nand   fired      rwl_low    endb    VDD VSS nand2
 xwen_nand   we_int     ready      endb    wenb VDD VSS nand3
 xwen_drv    wenb       WEN        VDD VSS driver
 Xwire_wen   WEN        VSS        cparasitic C=9f
@@ -128,13 +138,10 @@ xwen_off    WEN        wen_off    VDD VSS inverter
 *  Done
 * ------------------------------------------------------------------------------
 
-* The done delay keeps LOAD open long enough for the output latches
-xdone_delay1  stop       done_delay1 VDD VSS delay_stage
-xdone_delay2  done_delay1 done_delay2 VDD VSS delay_stage
-xdone_delay3  done_delay2 stop_late  VDD VSS delay_stage
-
+* A read is done once LOAD is open, a write once its driver is off
 xend        endb       end        VDD VSS inverter
-xdone_nand  stop_late  end        wen_off doneb VDD VSS nand3
+xread_done  loadb      web        read_done VDD VSS nand2
+xdone_nand  end        wen_off    read_done doneb VDD VSS nand3
 xdone       doneb      DONE       VDD VSS inverter
 
 .ends timing

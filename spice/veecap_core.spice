@@ -18,9 +18,9 @@ xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 *  Decoders and timing
 * ------------------------------------------------------------------------------
 
-xrowdec RA0 RA1 RA2 RA3 EN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS rowdec
+xrowdec RA0 RA1 RA2 RA3 WLE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS rowdec
 xcoldec CA0 CA1 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS coldec
-xtiming START WE MODE_R RBL RWL PCHB EN WEN SAE LOAD DONE VDD VSS timing
+xtiming START WE MODE_R RBL RWL PCHB WLE WEN SAE LOAD DONE VDD VSS timing
 
 * ------------------------------------------------------------------------------
 *  Bit slices

@@ -57,67 +57,67 @@ C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=VSS}
 T {enable inverter, delays the second tail} 1000 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 190 0 1 {name=l29 lab=TAIL2}
 C {lab_pin.sym} 1440 160 0 0 {name=l30 lab=SAEB}
 C {lab_pin.sym} 1480 130 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 160 0 1 {name=l32 lab=VDD}
 T {second tail, fast regeneration} 1420 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l33 lab=P1}
 C {lab_pin.sym} 180 420 0 0 {name=l34 lab=D1}
 C {lab_pin.sym} 220 450 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 420 0 1 {name=l36 lab=VSS}
 T {holds P1 low until D1 falls} 160 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=l37 lab=P2}
 C {lab_pin.sym} 600 420 0 0 {name=l38 lab=D2}
 C {lab_pin.sym} 640 450 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 640 420 0 1 {name=l40 lab=VSS}
 T {holds P2 low until D2 falls} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l41 lab=P1}
 C {lab_pin.sym} 1020 420 0 0 {name=l42 lab=P2}
 C {lab_pin.sym} 1060 390 0 1 {name=l43 lab=TAIL2}
 C {lab_pin.sym} 1060 420 0 1 {name=l44 lab=VDD}
 T {latch pull-up, fast regeneration} 1000 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 420 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 420 0 0 {name=MP2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 450 0 1 {name=l45 lab=P2}
 C {lab_pin.sym} 1440 420 0 0 {name=l46 lab=P1}
 C {lab_pin.sym} 1480 390 0 1 {name=l47 lab=TAIL2}
 C {lab_pin.sym} 1480 420 0 1 {name=l48 lab=VDD}
 T {latch pull-up, fast regeneration} 1420 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 650 0 1 {name=l49 lab=P1}
 C {lab_pin.sym} 180 680 0 0 {name=l50 lab=P2}
 C {lab_pin.sym} 220 710 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 680 0 1 {name=l52 lab=VSS}
 T {latch pull-down} 160 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 650 0 1 {name=l53 lab=P2}
 C {lab_pin.sym} 600 680 0 0 {name=l54 lab=P1}
 C {lab_pin.sym} 640 710 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 640 680 0 1 {name=l56 lab=VSS}
 T {latch pull-down} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 1 {name=l57 lab=OUTB}
 C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=P1}
 C {lab_pin.sym} 1060 650 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1060 680 0 1 {name=l60 lab=VDD}
 T {output inverter into the latch load} 1000 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 650 0 1 {name=l61 lab=OUTB}
 C {lab_pin.sym} 1440 680 0 0 {name=l62 lab=P1}
 C {lab_pin.sym} 1480 710 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1480 680 0 1 {name=l64 lab=VSS}
 T {output inverter into the latch load} 1420 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 180 940 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 220 910 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 220 940 0 1 {name=l68 lab=VDD}
 T {output inverter into the latch load} 160 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 910 0 1 {name=l69 lab=OUT}
 C {lab_pin.sym} 600 940 0 0 {name=l70 lab=P2}
 C {lab_pin.sym} 640 970 0 1 {name=l71 lab=VSS}
