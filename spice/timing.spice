@@ -109,12 +109,10 @@ xsae_nor    rbl_stop   margin_stop saeb      VDD VSS nor2
 xsae_drv    saeb       SAE        VDD VSS driver
 Xwire_sae   SAE        VSS        cparasitic C=9f
 
-* LOAD opens four stages after SAE and closes with it. The output latch takes
+* LOAD opens two stages after SAE and closes with it. The output latch takes
 * no value while both sense outputs are still high, so LOAD need not wait for
-* the full resolution.
-xload_delay1  SAE        sae_delay1 VDD VSS inverter
-xload_delay2  sae_delay1 sae_delay2 VDD VSS inverter
-xload_delay3  sae_delay2 loadb      VDD VSS inverter
+* the sense amplifiers to resolve.
+xload_inv   SAE        loadb      VDD VSS inverter
 xload_drv   loadb      LOAD       VDD VSS inverter
 Xwire_load  LOAD       VSS        cparasitic C=9f
 

@@ -30,12 +30,12 @@ C {lab_pin.sym} 1380 100 0 0 {name=l10 lab=WLE}
 C {lab_pin.sym} 1420 130 0 1 {name=l11 lab=WLB}
 C {lab_pin.sym} 1420 100 0 1 {name=l12 lab=VDD}
 T {ends the wordline, 10 fF in 30 ps} 1460 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNE l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l13 lab=WLB}
 C {lab_pin.sym} 180 300 0 0 {name=l14 lab=WLE}
 C {lab_pin.sym} 220 330 0 1 {name=l15 lab=n_s1}
 C {lab_pin.sym} 220 300 0 1 {name=l16 lab=VSS}
-T {WLE arrives last, next to the output} 260 270 0 0 0.25 0.25 {}
+T {WLE arrives last, next to the output, small for the WLE load} 260 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l17 lab=n_s1}
 C {lab_pin.sym} 780 300 0 0 {name=l18 lab=P1}
@@ -54,9 +54,9 @@ C {lab_pin.sym} 180 500 0 0 {name=l26 lab=WLB}
 C {lab_pin.sym} 220 530 0 1 {name=l27 lab=WL}
 C {lab_pin.sym} 220 500 0 1 {name=l28 lab=VDD}
 T {32 pass gates and 9 fF of wire in 50 ps} 260 470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l29 lab=WL}
 C {lab_pin.sym} 780 500 0 0 {name=l30 lab=WLB}
 C {lab_pin.sym} 820 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 500 0 1 {name=l32 lab=VSS}
-T {holds WL low, ends the pulse in 40 ps} 860 470 0 0 0.25 0.25 {}
+T {ends the pulse, 32 pass gates and 9 fF in 30 ps} 860 470 0 0 0.25 0.25 {}
