@@ -12,13 +12,13 @@ C {ipin.sym} 0 -160 0 0 {name=p3 lab=WLE}
 C {opin.sym} 0 -130 0 0 {name=p4 lab=WL}
 C {iopin.sym} 0 -100 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 0 -70 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 180 100 0 0 {name=l2 lab=P1}
 C {lab_pin.sym} 220 130 0 1 {name=l3 lab=WLB}
 C {lab_pin.sym} 220 100 0 1 {name=l4 lab=VDD}
-T {row select, settles before WLE rises} 260 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {row select, static through the access, small} 260 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 780 100 0 0 {name=l6 lab=P0}
 C {lab_pin.sym} 820 130 0 1 {name=l7 lab=WLB}
