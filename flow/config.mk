@@ -25,6 +25,3 @@ export PLACE_DENSITY    = 0.65
 export USE_FILL         = 1
 export FILL_CELLS       = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED          = 1
-
-# The START delay cell is a buffer to the resizer, which would remove it
-export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep.tcl

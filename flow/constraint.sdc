@@ -7,6 +7,8 @@ current_design veecap_ctrl
 set period       10.0
 set input_delay   2.0
 set core_budget   1.5
+set done_early    2.0
+set done_late     8.0
 
 create_clock -name ce -period $period [get_ports ce]
 set_clock_uncertainty 0.1 [get_clocks ce]
@@ -19,8 +21,26 @@ set_timing_derate -late  1.05
 #  Inputs
 # ------------------------------------------------------------------------------
 
-set_input_delay $input_delay -clock ce [get_ports {csb web mode oeb done addr[*] din[*]}]
+set_input_delay $input_delay -clock ce [get_ports {csb web mode oeb addr[*] din[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]
+
+# ------------------------------------------------------------------------------
+#  DONE from the timing block
+# ------------------------------------------------------------------------------
+
+# DONE's rise clocks acknowledge. Its waveform sits at the earliest rise after
+# CE and its late source latency adds the spread to the latest rise, so that
+# request settles before the earliest DONE and acknowledge before the next CE.
+create_clock -name done -period $period -waveform [list $done_early [expr {$done_early + 1.0}]] [get_ports done]
+set_clock_latency -source -early 0 [get_clocks done]
+set_clock_latency -source -late  [expr {$done_late - $done_early}] [get_clocks done]
+set_clock_uncertainty 0.1 [get_clocks done]
+
+# While DONE is high, START is held low by its last gate, so whatever DONE and
+# acknowledge do to START lands in that window. A held access starts at DONE's
+# fall, after the cycle that the CE clock times.
+set_false_path -from [get_ports done]   -to [get_ports start]
+set_false_path -from [get_clocks done]  -to [get_ports start]
 
 # ------------------------------------------------------------------------------
 #  Outputs into the analog core

@@ -35,26 +35,42 @@ module veecap_ctrl (
         write_data <= din;
     end
 
-    // Cycle start
+    // Cycle request and acknowledge
 
-    // START rises at a selected edge and is cleared at once by the timing
-    // block's DONE pulse. A deselected edge loads the idle value, so a
-    // flop that powers up set is cleared by the first such edge.
-    logic start_q;
+    // A selected edge raises a request by making request differ from
+    // acknowledge, and DONE's rising edge acknowledges it. An edge that
+    // comes while DONE is still high is therefore kept, and its cycle
+    // starts as soon as DONE falls. A deselected edge clears active, which
+    // clears acknowledge and leaves request equal to it.
+    logic active, request, acknowledge, pending, done_n;
 
-    always_ff @(posedge ce or posedge done) begin
-        if (done)
-            start_q <= 1'b0;
-        else
-            start_q <= ~csb;
+    always_ff @(posedge ce) begin
+        active  <= ~csb;
+        request <= csb ? acknowledge : ~acknowledge;
     end
 
-    // START is held back by a kit delay cell, so that at every corner it
-    // reaches the timing block after the address and data it enables.
+    always_ff @(posedge done or negedge active) begin
+        if (!active)
+            acknowledge <= 1'b0;
+        else
+            acknowledge <= request;
+    end
+
+    // Cycle start
+
+    // The last two gates are kit cells, so synthesis keeps their order of
+    // inputs, which the resizer only resizes or swaps. active reaches START
+    // through one gate, but clears acknowledge through a flop and the XOR,
+    // so a deselected edge never lets a pulse through to START. The two
+    // gates also hold START behind the address and data it enables.
+    assign done_n = ~done;
+
 `ifdef SYNTHESIS
-    sg13g2_dlygate4sd3_1 start_delay (.X(start), .A(start_q));
+    sg13g2_xor2_1 pending_gate (.X(pending), .A(request), .B(acknowledge));
+    sg13g2_and3_1 start_gate   (.X(start), .A(pending), .B(active), .C(done_n));
 `else
-    assign start = start_q;
+    assign pending = request ^ acknowledge;
+    assign start   = pending & active & done_n;
 `endif
 
     // Output enable

@@ -1,5 +1,5 @@
 // =============================================================================
-//  veecap_ctrl_reset_tb.sv   unknown outputs after the reset sequence
+//  veecap_ctrl_reset_tb.sv   unknown outputs and state after reset
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -24,10 +24,11 @@ module veecap_ctrl_reset_tb;
         #5 ce = 0;
         #1;
         unknown = $isunknown(start) + $isunknown(we) + $isunknown(mode_r) + $isunknown(oe)
-                + $isunknown(row_addr) + $isunknown(col_addr) + $isunknown(write_data);
+                + $isunknown(row_addr) + $isunknown(col_addr) + $isunknown(write_data)
+                + $isunknown(dut.active) + $isunknown(dut.request) + $isunknown(dut.acknowledge);
         if (unknown != 0)
-            $display("unknown: start %b we %b mode_r %b oe %b row %b col %b data %b",
-                     start, we, mode_r, oe, row_addr, col_addr, write_data);
+            $display("unknown: start %b we %b mode_r %b oe %b row %b col %b data %b active %b request %b acknowledge %b",
+                     start, we, mode_r, oe, row_addr, col_addr, write_data, dut.active, dut.request, dut.acknowledge);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

@@ -15,19 +15,21 @@ module veecap_ctrl_tb;
     integer     failures = 0;
     integer     accesses = 0;
     logic       powering_up = 1;
+    realtime    done_return = 0.5;
 
     veecap_ctrl dut (.*);
 
     // Timing block stand-in
 
-    // DONE pulses 3 ns after START rises and stays up until START is low,
-    // as the transistor timing block does. A START that powers up set is
-    // no edge, so it gets no DONE and only a deselected CE edge clears it.
+    // DONE pulses 3 ns after START rises and stays up until done_return
+    // after START is low, as the transistor timing block does. A START that
+    // powers up set is no edge, so it gets no DONE and only a deselected CE
+    // edge clears it.
     always @(posedge start) begin
         if (!powering_up) begin
             #3 done = 1;
             wait (!start);
-            #0.5 done = 0;
+            #(done_return) done = 0;
             accesses = accesses + 1;
         end
     end
@@ -65,10 +67,12 @@ module veecap_ctrl_tb;
     endtask
 
     initial begin
-        // Every power-up state of the sequencing flop, then accesses
-        for (int state = 0; state < 2; state++) begin
+        // Every power-up state of the sequencing flops, then accesses
+        for (int state = 0; state < 8; state++) begin
             powering_up = 1;
-            dut.start_q = state[0];
+            dut.active      = state[0];
+            dut.request     = state[1];
+            dut.acknowledge = state[2];
             #1 powering_up = 0;
             cycle(0, 0, 0, 0, 1);
             expect_equal("start after a deselected edge", start, 0);
@@ -94,7 +98,40 @@ module veecap_ctrl_tb;
         #0.1 expect_equal("second start", start, 1);
         #4.9 ce = 0;
         #10;
-        expect_equal("accesses served", accesses[7:0], 8'd8);
+
+        // An edge that finds DONE still high is kept, and its cycle starts
+        // when DONE falls, with the inputs of that edge
+        done_return = 3;
+        csb = 0; web = 1; addr = 6'h0C;
+        #5 ce = 1;
+        #2 ce = 0;
+        csb = 0; web = 0; addr = 6'h33; din = 4'h9;
+        #2 expect_equal("done high", done, 1);
+        ce = 1;
+        #0.1 expect_equal("start held while done is high", start, 0);
+        expect_equal("we of the held access", we, 1);
+        expect_equal("row_addr of the held access", row_addr, 4'hC);
+        expect_equal("col_addr of the held access", col_addr, 2'h3);
+        expect_equal("write_data of the held access", write_data, 4'h9);
+        #2.4 expect_equal("done low", done, 0);
+        expect_equal("held access started", start, 1);
+        #0.5 ce = 0;
+        #2.5 expect_equal("held access done", start, 0);
+        #4;
+
+        // A deselected edge while DONE is high starts nothing
+        csb = 0; web = 1;
+        #2 ce = 1;
+        #2 ce = 0;
+        csb = 1;
+        #2 expect_equal("done high before the deselected edge", done, 1);
+        ce = 1;
+        #2.5 expect_equal("no start after a deselected edge in done", start, 0);
+        expect_equal("done low after the deselected edge", done, 0);
+        #0.5 ce = 0;
+        done_return = 0.5;
+        #10;
+        expect_equal("accesses served", accesses[7:0], 8'd29);
 
         $display("failures = %0d", failures);
         $finish;
