@@ -9,9 +9,9 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists cosim stimulus logic reset test check clean
+.PHONY: all netlists cosim gates stimulus logic reset test check clean
 
-all: netlists cosim stimulus
+all: netlists cosim gates stimulus
 
 # ------------------------------------------------------------------------------
 #  Leaf cells
@@ -39,6 +39,28 @@ $(BUILD)/cosim/veecap_ctrl.so: rtl/veecap_ctrl.sv rtl/veecap_ctrl_cosim.sv
 	cp $^ $(@D)
 	cd $(@D) && ngspice vlnggen veecap_ctrl_cosim.sv veecap_ctrl.sv >vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	mv $(@D)/.so $@
+
+# ------------------------------------------------------------------------------
+#  Access control in transistors
+# ------------------------------------------------------------------------------
+
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+ROUTED    := $(BUILD)/flow/results/ihp-sg13g2/veecap_ctrl/base/6_final.v
+
+# Port order of veecap_ctrl as spice/veecap_gates.spice instantiates it
+CTRL_PORTS := ce csb web oeb mode addr[5] addr[4] addr[3] addr[2] addr[1] addr[0] \
+              din[3] din[2] din[1] din[0] done start we mode_r \
+              row_addr[3] row_addr[2] row_addr[1] row_addr[0] col_addr[1] col_addr[0] \
+              write_data[3] write_data[2] write_data[1] write_data[0] oe
+
+gates: $(BUILD)/gates/veecap_ctrl.spice
+
+$(ROUTED): rtl/veecap_ctrl.sv flow/config.mk flow/constraint.sdc flow/flow.sh flow/report.tcl
+	bash flow/flow.sh
+
+$(BUILD)/gates/veecap_ctrl.spice: flow/netlist.py $(ROUTED)
+	@mkdir -p $(@D)
+	python3 flow/netlist.py $(ROUTED) $(KIT_CELLS) $@ '$(CTRL_PORTS)'
 
 # ------------------------------------------------------------------------------
 #  Bench stimulus
