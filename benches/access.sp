@@ -6,13 +6,15 @@
 .param tcyc={mode > 0.5 ? 16n : 10n}
 .param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap_gates.spice
+.include ../build/gates/veecap_ctrl.spice
 .include harness.spice
 .include ../build/stimulus/access.sp
 
 .tran 100p {tstart+ncycles*tcyc} 0 1n
 
 .control
-save v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) v(xdut.START)
+save v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) v(xdut.START) v(xdut.DONE)
 + v(xdut.xcore.WL15) v(xdut.xcore.RWL) v(xdut.xcore.SAE)
 + v(xdut.xcore.BL3) v(xdut.xcore.BLB3) v(xdut.xcore.BL7) v(xdut.xcore.BLB7)
 + v(xdut.xcore.BL11) v(xdut.xcore.BLB11) v(xdut.xcore.BL15) v(xdut.xcore.BLB15)
@@ -20,6 +22,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let start = v(xdut.START)
+let done = v(xdut.DONE)
 let wl15 = v(xdut.xcore.WL15)
 let rwl = v(xdut.xcore.RWL)
 let sae = v(xdut.xcore.SAE)
@@ -31,6 +34,6 @@ let bl11 = v(xdut.xcore.BL11)
 let blb11 = v(xdut.xcore.BLB11)
 let bl15 = v(xdut.xcore.BL15)
 let blb15 = v(xdut.xcore.BLB15)
-wrdata access.txt v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) start wl15 rwl sae
+wrdata access.txt v(VDD) v(CE) v(Q0) v(Q1) v(Q2) v(Q3) v(TCYC) v(TSTART) start done wl15 rwl sae
 + bl3 blb3 bl7 blb7 bl11 blb11 bl15 blb15
 .endc

@@ -6,6 +6,7 @@
 .param tcyc={mode > 0.5 ? 16n : 10n}
 .param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap.spice
 .include harness.spice
 .include ../build/stimulus/checkerboard.sp
 

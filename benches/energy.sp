@@ -6,6 +6,8 @@
 .param tcyc={mode > 0.5 ? 16n : 10n}
 .param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap_gates.spice
+.include ../build/gates/veecap_ctrl.spice
 .include harness.spice
 .include ../build/stimulus/energy.sp
 

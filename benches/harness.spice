@@ -2,7 +2,6 @@
 *  harness.spice   whole macro with its supply, pin drivers and loads
 * ==============================================================================
 
-.include ../spice/veecap.spice
 .include ../spice/veecap_core.spice
 .include ../spice/array.spice
 .include ../spice/column.spice

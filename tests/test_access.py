@@ -16,20 +16,27 @@ def edge(time, moment, rising=True, width=40e-12):
     return VDD * (ramp if rising else 1 - ramp)
 
 
-def base(cycles):
+def base(cycles, returns=None):
+    """Supply, constants, CE, and a DONE pulse from 3 ns after each access's edge to its return."""
     time = np.arange(0, TSTART + len(cycles) * TCYC, STEP)
-    return time, {"time": time, "vdd": np.full_like(time, VDD), "tcyc": np.full_like(time, TCYC),
-                  "tstart": np.full_like(time, TSTART)}
+    table = {"time": time, "vdd": np.full_like(time, VDD), "tcyc": np.full_like(time, TCYC),
+             "tstart": np.full_like(time, TSTART)}
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.op != "idle"]
+    returns = returns or [6e-9] * len(accesses)
+    table["ce"] = np.zeros_like(time)
+    table["done"] = np.zeros_like(time)
+    for index in range(len(cycles)):
+        table["ce"] += edge(time, TSTART + index * TCYC) - edge(time, TSTART + (index + 0.5) * TCYC)
+    for index, back in zip(accesses, returns):
+        clock = TSTART + index * TCYC
+        table["done"] += edge(time, clock + 3e-9) - edge(time, clock + back)
+    return time, table
 
 
 def access_table(cycles, write_sense_first=True, q_toggles=True):
     time, table = base(cycles)
     read = max(i for i, c in enumerate(cycles) if c.op == "read")
     clock = TSTART + read * TCYC
-    ce = np.zeros_like(time)
-    for index in range(len(cycles)):
-        ce += edge(time, TSTART + index * TCYC) - edge(time, TSTART + (index + 0.5) * TCYC)
-    table["ce"] = ce
     table["start"] = edge(time, clock + 1.0e-9) - edge(time, clock + 3e-9)
     table["wl15"] = edge(time, clock + 1.5e-9) - edge(time, clock + 2e-9)
     table["rwl"] = edge(time, clock + 1.52e-9) - edge(time, clock + 2e-9)
@@ -130,3 +137,60 @@ def test_read_energy_of_known_current():
     figures = energy.measure_table(table, cycles)
     assert figures["read_pj"] == pytest.approx(1.2, rel=0.02)
     assert figures["bitline_swing_mv"] == pytest.approx(200, abs=1)
+
+
+# ------------------------------------------------------------------------------
+#  DONE's return
+# ------------------------------------------------------------------------------
+
+# CE edges, 50% points, sit 10 ns apart; the first edge's own 50 ps half rise is
+# part of every interval, so figures are taken to 1 ps
+def done_table(returns):
+    cycles = patterns.access()
+    _, table = base(cycles, returns)
+    return table, cycles
+
+
+@pytest.mark.parametrize("returns", [[8.5e-9, 6e-9, 5e-9, 7e-9], [5e-9, 6e-9, 7e-9, 8.5e-9]])
+def test_done_return_takes_the_latest_fall_in_either_order(returns):
+    table, cycles = done_table(returns)
+    figures = access.done_return(table, cycles)
+    assert figures["done_return_ns"] == pytest.approx(8.5, abs=0.001)
+    assert figures["done_slack_ns"] == pytest.approx(1.5, abs=0.001)
+
+
+def test_done_slack_is_negative_when_done_falls_after_the_next_edge():
+    table, cycles = done_table([6e-9, 10.4e-9, 6e-9, 6e-9])
+    figures = access.done_return(table, cycles)
+    assert figures["done_slack_ns"] == pytest.approx(-0.4, abs=0.001)
+
+
+def test_done_that_never_falls_fails():
+    table, cycles = done_table([6e-9, 6e-9, 6e-9, 6e-9])
+    table["done"][table["time"] > TSTART + 3.5 * TCYC] = VDD
+    with pytest.raises(waves.WaveError):
+        access.done_return(table, cycles)
+
+
+def test_inverted_done_fails():
+    table, cycles = done_table([6e-9, 6e-9, 6e-9, 6e-9])
+    table["done"] = VDD - table["done"]
+    with pytest.raises(waves.WaveError):
+        access.done_return(table, cycles)
+
+
+def test_missing_done_fails():
+    table, cycles = done_table([6e-9, 6e-9, 6e-9, 6e-9])
+    del table["done"]
+    with pytest.raises(waves.WaveError):
+        access.done_return(table, cycles)
+
+
+def test_write_bench_prints_done_return():
+    cycles = patterns.write_opposite()
+    table = write_table(cycles, flip_at=0.6e-9)
+    _, timed = base(cycles, [6e-9, 9.2e-9, 7e-9])
+    table["done"] = timed["done"]
+    figures = write.measure_table(table, cycles)
+    assert figures["done_return_ns"] == pytest.approx(9.2, abs=0.001)
+    assert figures["done_slack_ns"] == pytest.approx(0.8, abs=0.001)

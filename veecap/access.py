@@ -10,8 +10,38 @@ def selected_columns(addr):
     return [4 * bit + (addr & 3) for bit in range(4)]
 
 
+def done_return(table, cycles):
+    """Latest DONE fall after its own CE edge, and least time from a DONE fall to the next edge."""
+    time, supply = table["time"], vector(table, "vdd")
+    clock_wave, done_wave = vector(table, "ce"), vector(table, "done")
+    tcyc, tstart = timing(table)
+    returns, slacks = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        edge_time = tstart + index * tcyc
+        half = 0.5 * waves.at(time, supply, edge_time)
+        clock = waves.first_crossing(time, clock_wave, half, True, edge_time - 0.25 * tcyc, edge_time + 0.25 * tcyc)
+        if clock is None:
+            raise waves.WaveError(f"CE does not rise in cycle {index}")
+        rise = waves.first_crossing(time, done_wave, half, True, clock)
+        if rise is None:
+            raise waves.WaveError(f"DONE does not rise after the CE edge of cycle {index}")
+        fall = waves.first_crossing(time, done_wave, half, False, rise)
+        if fall is None:
+            raise waves.WaveError(f"DONE does not fall after the CE edge of cycle {index}")
+        following = waves.first_crossing(time, clock_wave, half, True, clock + 0.5 * tcyc)
+        if following is None:
+            raise waves.WaveError(f"no CE edge follows cycle {index}")
+        returns.append(fall - clock)
+        slacks.append(following - fall)
+    if not returns:
+        raise waves.WaveError("the sequence has no access")
+    return {"done_return_ns": max(returns) * 1e9, "done_slack_ns": min(slacks) * 1e9}
+
+
 def measure_table(table, cycles):
-    """Read access, split and stage delays of the last read of the sequence."""
+    """Read access, split and stage delays of the last read of the sequence, and DONE's return."""
     time, supply = table["time"], vector(table, "vdd")
     tcyc, tstart = timing(table)
     index = max(number for number, cycle in enumerate(cycles) if cycle.op == "read")
@@ -49,7 +79,7 @@ def measure_table(table, cycles):
         "start_to_wl_ns": (wordline - start) * 1e9,
         "wl_to_sae_ns": (sense - wordline) * 1e9,
         "sae_to_q_ns": (max(outputs) - sense) * 1e9,
-    }
+    } | done_return(table, cycles)
 
 
 def measure(folder):

@@ -3,12 +3,12 @@
 # ==============================================================================
 
 from . import patterns, waves
-from .access import selected_columns
+from .access import done_return, selected_columns
 from .function import timing, vector
 
 
 def measure_table(table, cycles):
-    """Flip time and margin of the last write, which writes the opposite value."""
+    """Flip time and margin of the last write, which writes the opposite value, and DONE's return."""
     time, supply = table["time"], vector(table, "vdd")
     tcyc, tstart = timing(table)
     index = max(number for number, cycle in enumerate(cycles) if cycle.op == "write")
@@ -39,7 +39,7 @@ def measure_table(table, cycles):
         "flip_ps": (max(flips) - rise) * 1e12,
         "wl_pulse_ps": (releases[f"wl{cycle.addr >> 2}"] - rise) * 1e12,
         "release_order_ps": (releases["pchb"] - releases["wen"]) * 1e12,
-    }
+    } | done_return(table, cycles)
 
 
 def measure(folder):
