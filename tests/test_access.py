@@ -33,11 +33,14 @@ def base(cycles, returns=None):
     return time, table
 
 
-def access_table(cycles, write_sense_first=True, q_toggles=True):
+def access_table(cycles, write_sense_first=True, q_toggles=True, start_delays=(1.1e-9, 0.9e-9, 1.2e-9, 1.0e-9)):
     time, table = base(cycles)
     read = max(i for i, c in enumerate(cycles) if c.op == "read")
     clock = TSTART + read * TCYC
-    table["start"] = edge(time, clock + 1.0e-9) - edge(time, clock + 3e-9)
+    table["start"] = np.zeros_like(time)
+    for index, delay in zip((1, 2, 3, 4), start_delays):
+        begin = TSTART + index * TCYC
+        table["start"] += edge(time, begin + delay) - edge(time, begin + 3e-9)
     table["wl15"] = edge(time, clock + 1.5e-9) - edge(time, clock + 2e-9)
     table["rwl"] = edge(time, clock + 1.52e-9) - edge(time, clock + 2e-9)
     table["sae"] = edge(time, clock + 1.9e-9) - edge(time, clock + 3.2e-9)
@@ -63,6 +66,8 @@ def test_access_picks_the_read_sense_edge():
     figures = access.measure_table(access_table(patterns.access()), patterns.access())
     assert figures["access_ns"] == pytest.approx(2.6, abs=0.01)
     assert figures["ce_to_start_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ce_to_start_max_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["ce_to_start_min_ns"] == pytest.approx(0.9, abs=0.01)
     assert figures["wl_to_sae_ns"] == pytest.approx(0.4, abs=0.01)
     assert figures["split_mv"] == pytest.approx(120, abs=2)
     assert figures["split_max_mv"] == pytest.approx(150, abs=2)
@@ -73,6 +78,20 @@ def test_skew_sign_follows_the_replica():
     table = access_table(patterns.access())
     table["wl15"], table["rwl"] = table["rwl"], table["wl15"]
     assert access.measure_table(table, patterns.access())["skew_ps"] == pytest.approx(-20, abs=2)
+
+
+def test_start_delays_in_the_other_order():
+    table = access_table(patterns.access(), start_delays=(1.2e-9, 1.0e-9, 0.9e-9, 1.0e-9))
+    figures = access.measure_table(table, patterns.access())
+    assert figures["ce_to_start_max_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["ce_to_start_min_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_access_fails_when_start_stays_low_in_an_access():
+    table = access_table(patterns.access())
+    table["start"][table["time"] < TSTART + 2.5 * TCYC] = 0.0
+    with pytest.raises(waves.WaveError):
+        access.measure_table(table, patterns.access())
 
 
 def test_access_fails_when_q_does_not_toggle():

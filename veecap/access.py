@@ -40,6 +40,27 @@ def done_return(table, cycles):
     return {"done_return_ns": max(returns) * 1e9, "done_slack_ns": min(slacks) * 1e9}
 
 
+def start_delays(table, cycles):
+    """CE to START of every access; the toggle of request makes it differ from cycle to cycle."""
+    time, supply = table["time"], vector(table, "vdd")
+    clock_wave, start_wave = vector(table, "ce"), vector(table, "start")
+    tcyc, tstart = timing(table)
+    delays = []
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "idle":
+            continue
+        edge_time = tstart + index * tcyc
+        half = 0.5 * waves.at(time, supply, edge_time)
+        clock = waves.first_crossing(time, clock_wave, half, True, edge_time - 0.25 * tcyc, edge_time + 0.25 * tcyc)
+        start = None if clock is None else waves.first_crossing(time, start_wave, half, True, clock, clock + tcyc)
+        if start is None:
+            raise waves.WaveError(f"START does not rise after the CE edge of cycle {index}")
+        delays.append(start - clock)
+    if not delays:
+        raise waves.WaveError("the sequence has no access")
+    return {"ce_to_start_max_ns": max(delays) * 1e9, "ce_to_start_min_ns": min(delays) * 1e9}
+
+
 def measure_table(table, cycles):
     """Read access, split and stage delays of the last read of the sequence, and DONE's return."""
     time, supply = table["time"], vector(table, "vdd")
@@ -79,7 +100,7 @@ def measure_table(table, cycles):
         "start_to_wl_ns": (wordline - start) * 1e9,
         "wl_to_sae_ns": (sense - wordline) * 1e9,
         "sae_to_q_ns": (max(outputs) - sense) * 1e9,
-    } | done_return(table, cycles)
+    } | start_delays(table, cycles) | done_return(table, cycles)
 
 
 def measure(folder):
