@@ -7,8 +7,8 @@ current_design veecap_ctrl
 set period       10.0
 set input_delay   2.0
 set core_budget   1.5
-set done_early    2.0
-set done_late     8.0
+set done_early    1.5
+set done_late     6.1
 
 create_clock -name ce -period $period [get_ports ce]
 set_clock_uncertainty 0.1 [get_clocks ce]
@@ -31,6 +31,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 [all_inputs]
 # DONE's rise clocks acknowledge. Its waveform sits at the earliest rise after
 # CE and its late source latency adds the spread to the latest rise, so that
 # request settles before the earliest DONE and acknowledge before the next CE.
+# The access bench in fast mode measured DONE rising 1.58 ns after CE at
+# ff_cold (a read) and 6.08 ns at ss_hot (a write), control in transistors.
 create_clock -name done -period $period -waveform [list $done_early [expr {$done_early + 1.0}]] [get_ports done]
 set_clock_latency -source -early 0 [get_clocks done]
 set_clock_latency -source -late  [expr {$done_late - $done_early}] [get_clocks done]
