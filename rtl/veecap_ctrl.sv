@@ -42,11 +42,21 @@ module veecap_ctrl (
     // comes while DONE is still high is therefore kept, and its cycle
     // starts as soon as DONE falls. A deselected edge clears active, which
     // clears acknowledge and leaves request equal to it.
+    //
+    // While DONE is high the new request toggles request itself rather than
+    // acknowledge, since acknowledge may not yet hold the request that DONE
+    // ends. An edge just after DONE rises is then kept too, and acknowledge,
+    // clocked through a shorter path than request, still takes the old value.
     logic active, request, acknowledge, pending, done_n;
 
     always_ff @(posedge ce) begin
-        active  <= ~csb;
-        request <= csb ? acknowledge : ~acknowledge;
+        active <= ~csb;
+        if (csb)
+            request <= acknowledge;
+        else if (done)
+            request <= ~request;
+        else
+            request <= ~acknowledge;
     end
 
     always_ff @(posedge done or negedge active) begin
