@@ -45,8 +45,9 @@ module veecap_ctrl (
     //
     // While DONE is high the new request toggles request itself rather than
     // acknowledge, since acknowledge may not yet hold the request that DONE
-    // ends. An edge just after DONE rises is then kept too, and acknowledge,
-    // clocked through a shorter path than request, still takes the old value.
+    // ends. An edge just after DONE rises is then kept too. acknowledge still
+    // takes the old request, because DONE clocks it before the CE edge has
+    // passed the clock tree and request's own clock to output delay.
     logic active, request, acknowledge, pending, done_n;
 
     always_ff @(posedge ce) begin
