@@ -50,7 +50,9 @@ set_false_path -from [get_clocks done]  -to [get_ports start]
 
 # The analog core takes its nets within core_budget of CE, and START within
 # the delay cell's allowance more
-set_load 0.01 [all_outputs]
+# The port buffers drive the core's inputs straight over the wires of the top
+# level, up to 24 fF, so each port is loaded with 30 fF
+set_load 0.03 [all_outputs]
 set_output_delay -max [expr {$period - $core_budget}] -clock ce [get_ports {we mode_r row_addr[*] col_addr[*] write_data[*]}]
 set_output_delay -max [expr {$period - $core_budget - 1.0}] -clock ce [get_ports start]
 set_output_delay -min 0 -clock ce [get_ports {start we mode_r row_addr[*] col_addr[*] write_data[*]}]

@@ -3,9 +3,8 @@
 * ==============================================================================
 
 * The control is the flow's routed netlist, built by make gates into
-* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock tree
-* (two levels of sg13g2_buf_4 on CE and on DONE) and its port buffers come
-* with it.
+* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock trees
+* on CE and DONE and its port buffers come with it.
 
 .subckt veecap CE CSB WEB OEB MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + Q0 Q1 Q2 Q3 VDD VSS
@@ -44,27 +43,15 @@ Xwire_done DONE  VSS  cparasitic C=20f
 * ------------------------------------------------------------------------------
 
 xctrl ce_b csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b
-+ d3_b d2_b d1_b d0_b done_b start_c we_c mode_r_c ra3_c ra2_c ra1_c ra0_c
-+ ca1_c ca0_c wd3_c wd2_c wd1_c wd0_c oe_c VDD VSS veecap_ctrl
++ d3_b d2_b d1_b d0_b done_b START WE MODE_R RA3 RA2 RA1 RA0
++ CA1 CA0 WD3 WD2 WD1 WD0 OE VDD VSS veecap_ctrl
 
 * ------------------------------------------------------------------------------
-*  Control net buffers and their wires
+*  Control net wires
 * ------------------------------------------------------------------------------
 
-xbuf_start  START  start_c  VDD VSS sg13g2_buf_1
-xbuf_we     WE     we_c     VDD VSS sg13g2_buf_1
-xbuf_mode_r MODE_R mode_r_c VDD VSS sg13g2_buf_1
-xbuf_ra0    RA0    ra0_c    VDD VSS sg13g2_buf_1
-xbuf_ra1    RA1    ra1_c    VDD VSS sg13g2_buf_1
-xbuf_ra2    RA2    ra2_c    VDD VSS sg13g2_buf_1
-xbuf_ra3    RA3    ra3_c    VDD VSS sg13g2_buf_1
-xbuf_ca0    CA0    ca0_c    VDD VSS sg13g2_buf_1
-xbuf_ca1    CA1    ca1_c    VDD VSS sg13g2_buf_1
-xbuf_wd0    WD0    wd0_c    VDD VSS sg13g2_buf_1
-xbuf_wd1    WD1    wd1_c    VDD VSS sg13g2_buf_1
-xbuf_wd2    WD2    wd2_c    VDD VSS sg13g2_buf_1
-xbuf_wd3    WD3    wd3_c    VDD VSS sg13g2_buf_1
-xbuf_oe     OE     oe_c     VDD VSS sg13g2_buf_1
+* The control's own port buffers, sized by the flow for these wires, drive
+* the analog core, so no second buffer adds to CE to START.
 
 * START and WE cross to the timing block, about 130 um at 0.15 fF/um
 Xwire_start  START  VSS cparasitic C=20f
