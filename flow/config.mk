@@ -14,9 +14,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Fanout limit of the kit's Liberty binds the clock tree
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Fanout limit of the kit's Liberty binds the clock tree. Only CE gets one:
+# DONE clocks one flop and gates START, and a tree of six buffers on it cost
+# about 0.13 pJ a read and delayed acknowledge.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load
 
 # The kit's power ring wants a core of 100 um, 20 um inside the die
 export DIE_AREA         = 0 0 140 140
