@@ -46,7 +46,7 @@ adac [l_oe l_wd3 l_wd2 l_wd1 l_wd0 l_ca1 l_ca0 l_ra3 l_ra2 l_ra1 l_ra0 l_mode_r 
 + [oe_d wd3_d wd2_d wd1_d wd0_d ca1_d ca0_d ra3_d ra2_d ra1_d ra0_d mode_r_d we_d start_d] net_bridge
 
 .model pin_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p input_load=2f
-.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=0.86n
+.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=1.0n
 .model net_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------------------------
