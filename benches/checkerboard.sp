@@ -7,6 +7,7 @@
 * A short ramp from cells set by .ic, since only the invariants judge power-up
 .param tramp=10n tstart=20n tedge=100p
 
+.include ../spice/veecap.spice
 .include harness.spice
 .include ../build/stimulus/checkerboard.sp
 

@@ -4,9 +4,12 @@
 
 .param vdd=1.2 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-* A short ramp from cells set by .ic, since only the invariants judge power-up
-.param tramp=10n tstart=20n tedge=100p
+* The routed control's flops stopped a 10 ns ramp, so these benches ramp as
+* slowly as the invariants bench, from cells set by .ic
+.param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap_gates.spice
+.include ../build/gates/veecap_ctrl.spice
 .include harness.spice
 .include ../build/stimulus/energy.sp
 

@@ -7,6 +7,7 @@
 .param tcyc=16n
 .param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap.spice
 .include harness.spice
 .include ../build/stimulus/invariants.sp
 

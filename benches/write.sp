@@ -4,9 +4,12 @@
 
 .param vdd=1.08 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-* A short ramp from cells set by .ic, since only the invariants judge power-up
-.param tramp=10n tstart=20n tedge=100p
+* The routed control's flops stopped a 10 ns ramp, so these benches ramp as
+* slowly as the invariants bench, from cells set by .ic
+.param tramp=200n tstart=210n tedge=100p
 
+.include ../spice/veecap_gates.spice
+.include ../build/gates/veecap_ctrl.spice
 .include harness.spice
 .include ../build/stimulus/write.sp
 
@@ -15,6 +18,7 @@
 * Cell nodes by the flat names of the extracted array
 .control
 save v(VDD) v(TCYC) v(TSTART) v(xdut.xcore.WL15) v(xdut.xcore.WEN) v(xdut.xcore.PCHB)
++ v(CE) v(xdut.DONE)
 + v(xdut.xcore.xarray.xcell_15_3_Q) v(xdut.xcore.xarray.xcell_15_3_QB)
 + v(xdut.xcore.xarray.xcell_15_7_Q) v(xdut.xcore.xarray.xcell_15_7_QB)
 + v(xdut.xcore.xarray.xcell_15_11_Q) v(xdut.xcore.xarray.xcell_15_11_QB)
@@ -25,6 +29,7 @@ set wr_vecnames
 let wl15 = v(xdut.xcore.WL15)
 let wen = v(xdut.xcore.WEN)
 let pchb = v(xdut.xcore.PCHB)
+let done = v(xdut.DONE)
 let q3 = v(xdut.xcore.xarray.xcell_15_3_Q)
 let qb3 = v(xdut.xcore.xarray.xcell_15_3_QB)
 let q7 = v(xdut.xcore.xarray.xcell_15_7_Q)
@@ -33,5 +38,5 @@ let q11 = v(xdut.xcore.xarray.xcell_15_11_Q)
 let qb11 = v(xdut.xcore.xarray.xcell_15_11_QB)
 let q15 = v(xdut.xcore.xarray.xcell_15_15_Q)
 let qb15 = v(xdut.xcore.xarray.xcell_15_15_QB)
-wrdata write.txt v(VDD) v(TCYC) v(TSTART) wl15 wen pchb q3 qb3 q7 qb7 q11 qb11 q15 qb15
+wrdata write.txt v(VDD) v(CE) v(TCYC) v(TSTART) done wl15 wen pchb q3 qb3 q7 qb7 q11 qb11 q15 qb15
 .endc

@@ -35,13 +35,12 @@ xbuf_done done_b DONE VDD VSS sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 * d_cosim vectors run from the most significant bit down. The control's
-* output delay stands in for the clock buffer and register at ss_hot until
-* the synthesized control runs in transistors. The adc_bridge loads each
-* input with 1 pF unless told otherwise, so it is given a flop's 2 fF.
+* output delay is the routed control's CE to START at ss_hot, less the pin
+* buffer, bridges and net buffer. The adc_bridge loads each input with 1 pF
+* unless told otherwise, so it is given a flop's 2 fF.
 *
 * Both bridges work on levels scaled by the supply, as a CMOS gate on VDD
-* does. With fixed levels a bridge drove 1.08 V into a net buffer whose
-* supply was still ramping, and the sf_cold runs stopped in the ramp.
+* does, so that no control net is driven above its buffer's ramping supply.
 
 * Pin levels as fractions of VDD
 bscale_done  s_done  0 v = v(done_b)/max(v(VDD), 0.2)
@@ -85,7 +84,7 @@ bscale_we     we_d     0 v = v(u_we)*v(VDD)
 bscale_start  start_d  0 v = v(u_start)*v(VDD)
 
 .model pin_bridge adc_bridge in_low=0.45 in_high=0.55 rise_delay=10p fall_delay=10p input_load=2f
-.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=0.8n
+.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=1.0n
 .model net_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------------------------
