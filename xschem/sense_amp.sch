@@ -63,18 +63,18 @@ C {lab_pin.sym} 1440 160 0 0 {name=l30 lab=SAEB}
 C {lab_pin.sym} 1480 130 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 160 0 1 {name=l32 lab=VDD}
 T {second tail, fast regeneration} 1420 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l33 lab=P1}
 C {lab_pin.sym} 180 420 0 0 {name=l34 lab=D1}
 C {lab_pin.sym} 220 450 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 420 0 1 {name=l36 lab=VSS}
-T {holds P1 low until D1 falls} 160 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds P1 low until D1 falls; 2u, as 1u gave 15.1 mV offset sigma} 160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=l37 lab=P2}
 C {lab_pin.sym} 600 420 0 0 {name=l38 lab=D2}
 C {lab_pin.sym} 640 450 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 640 420 0 1 {name=l40 lab=VSS}
-T {holds P2 low until D2 falls} 580 470 0 0 0.2 0.2 {}
+T {holds P2 low until D2 falls; 2u, as 1u gave 15.1 mV offset sigma} 580 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l41 lab=P1}
 C {lab_pin.sym} 1020 420 0 0 {name=l42 lab=P2}
