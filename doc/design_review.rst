@@ -11,7 +11,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the locked limits and the plan. They worked by reading and
 arithmetic. A second review of the plan, also by reading, added cases 13 to
-15. Each finding is listed below with the test or run that covers it. A run
+15. A review of the first whole macro, by reading and short runs, added
+cases 16 to 20, and a review of the revised plan cases 21 to 25. Each finding is listed below with the test or run that covers it. A run
 named here is committed under ``runs/`` with the command that made it.
 
 .. list-table::
@@ -114,7 +115,9 @@ named here is committed under ``runs/`` with the command that made it.
      - minor
      - No corner pairs slow NMOS with the smallest MIM.
      - The crossing runs include ss with cap bcs.
-     - Pending: crossing runs before the corners are closed.
+     - runs/crossings.txt, made with runs/crossings.toml: the cell benches
+       and the access, column, sense amplifier and timing benches at ss
+       cold, ff hot at 1.08 V, ss with cap bcs and ff with cap wcs.
    * - 13
      - serious
      - START may reach the decoder before the row address in the routed
@@ -139,3 +142,96 @@ named here is committed under ``runs/`` with the command that made it.
      - A rising START begins one access. DONE is a pulse at its end that
        clears START at once, and it falls before the next CE edge.
      - rtl/veecap_ctrl.sv and the timing block. invariants bench.
+   * - 16
+     - serious
+     - Fast read access at ss_hot was met only on the control's d_cosim
+       stand-in, which left out the START delay cell, the clock buffer and
+       the control's wires.
+     - The access, write and energy benches run the routed control in
+       transistors (spice/veecap_gates.spice and the flow's netlist), with
+       its START delay cell, its clock tree on CE and wire loads on START,
+       WE, the address and data buses and OE. LOAD opens two stages after
+       SAE; the predecoders are static, so the row decode runs while the
+       precharge releases; eight replica
+       cells trip the read.
+     - access bench at every corner and at the crossings, printing
+       ``ce_to_start_ns``, ``start_to_wl_ns``, ``wl_to_sae_ns`` and
+       ``sae_to_q_ns``; rows access_fast and access_margin;
+       runs/crossings.txt.
+   * - 17
+     - serious
+     - A CE edge that found DONE high was dropped without a trace.
+     - The control holds a request made while DONE is high and serves it
+       when DONE falls (request and acknowledge toggles). DONE is a clock in
+       the flow's constraints with its measured arrival. The datasheet gives
+       each mode's minimum cycle from DONE's return.
+     - rows done_return (access bench, both modes, every corner) and
+       done_return_write (write bench, 1.08 V, -40 C, every corner); the
+       logic bench's held-edge case; the invariants sequence changes MODE
+       between cycles (veecap/patterns.py).
+   * - 18
+     - serious
+     - Read energy 2.56 pJ against 2 pJ, with the control's energy not
+       counted.
+     - The read wordline ends from the replica trip through WLE at the row
+       drivers; the write chain runs in writes only; the control's energy
+       is counted from its transistor netlist.
+     - energy bench with the routed control, printing
+       ``bitline_swing_mv``; runs/energy_split_tt.txt and
+       runs/energy_blocks_tt.txt (breakdown by supply and by block);
+       row energy_read stays open with its three attempts in
+       runs/energy_read_attempts.txt.
+   * - 19
+     - serious
+     - CI took 393 core-minutes against 200.
+     - Only the invariants bench ramps the supply slowly from a seeded
+       scatter of cell states; the other benches start from cells set by
+       ``.ic``. Mismatch rows run on short block benches.
+     - runs/ci_time.txt, the timed run of ``bash .ci/run`` on a clean
+       clone with the cost of each bench; the budget is still missed, and
+       signoff/pending keeps the row ci_time with its figure.
+   * - 20
+     - serious
+     - The sf_cold runs stopped in the supply ramp, so seven rows had no
+       figure there.
+     - The cause was that mismatch-free cells sat at their metastable
+       point through a slow ramp and resolved at once; every whole-macro
+       bench now sets its cells by ``.ic``. Later stops came from a charge
+       tolerance that let the step grow to 1 ns through fast edges, and
+       from KLU; both were removed.
+     - every row measured at sf_cold in the CI run;
+       runs/sf_cold_ramp_stop.txt, runs/step_control.txt (the looser
+       charge tolerance against a 20 ps reference) and
+       runs/klu_solver.txt.
+   * - 21
+     - serious
+     - The CI budget had no room for the model.
+     - The model's runs are budgeted with it; mismatch samples are drawn in
+       one process a statistic.
+     - Open with the model (signoff/pending, model).
+   * - 22
+     - serious
+     - A command bench's header loads no mismatch sections for a row
+       without samples, so a model's samples could be identical.
+     - The model bench writes its own mismatch decks.
+     - Open with the model (signoff/pending, model).
+   * - 23
+     - serious
+     - A model bench could run an array without its loads.
+     - The model bench lists every block its access deck reaches.
+     - Open with the model (signoff/pending, model).
+   * - 24
+     - serious
+     - The read wordline fell 0.3 ns after SAE, leaving about 1 V of swing
+       on the row's bitlines.
+     - The wordline falls from the replica trip through WLE at the row
+       drivers, with the end order kept (wordline off, then precharge on).
+     - energy bench, ``bitline_swing_mv`` at wordline fall; invariants
+       bench, ``overlap_errors``.
+   * - 25
+     - serious
+     - The access budget did not match the measured stages.
+     - Stages re-based on the measured ones: 1.2, 0.9, 0.4 and 0.75 ns,
+       3.55 ns in all at ss_hot.
+     - access bench, one figure a stage; the model's stages are open with
+       the model.

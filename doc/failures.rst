@@ -153,7 +153,29 @@ gmin stepping and spent over 10 minutes in true gmin stepping. Source
 stepping alone converged, but took about 90 s of CPU, more than the 200 ns
 ramp it was meant to save. The benches other than the invariants therefore
 start at 0 V with every cell and output latch set by ``.ic`` and bring the
-supply up in 10 ns, and the cells keep their content through it.
+supply up, and the cells keep their content through it. The benches that run
+the routed control in transistors (access, write, energy) ramp in 200 ns,
+since a 10 ns ramp stopped in one of the control's flops (xctrl._00_); the
+checkerboard, on the d_cosim control, ramps in 10 ns.
+
+**Charge tolerance above every node's error.** The charge tolerance of
+1e-13 C chosen for cost (above) later set the floor of the truncation-error
+tolerance above the error of every node, so the step grew to its 1 ns bound
+whatever switched. A read wordline of 400 ps got two time points, the split
+at sf_cold read 92 mV in one run and 218 mV in another against 254 mV with a
+20 ps bound, the access time at ss_hot read 0.69 ns short, and runs stopped
+with "timestep too small" on pin buffers and DONE at ss_hot, ff_cold and
+sf_cold (the buffer on CE had been enlarged for one of them before the cause
+was known). With ngspice's own 1e-14 C every one of those runs passes and
+agrees with the 20 ps reference within 1.5%, at about 1.4 times the time
+points (runs/step_control.txt).
+
+**KLU accepted a wrong solution.** Factoring with KLU cut the extracted
+write run from 163 s to 103 s, but the access bench at ff_cold then read
+0xF for 0x5 although the bitline split was right, and four runs stopped with
+"timestep too small". The same decks with Sparse 1.3 read right and ran
+through (runs/klu_solver.txt). Both configurations factor with Sparse; the
+cause inside KLU was not established.
 
 6. Whole-macro measurements
 ---------------------------
@@ -163,3 +185,48 @@ wordline (3.2 ns) was still up at the falling CE edge, and the measurement
 looked for its fall only in the first half of the cycle. A wordline must now
 fall before the next CE edge, which is the real requirement, and a test
 covers a 5.3 ns write wordline.
+
+**Offset sigma of 15.1 mV after the latch was shrunk.** Halving the
+sense amplifier's coupling pair MI1/MI2 to 1u, for a shorter read wordline,
+raised the offset sigma at ss_hot to 15.14 mV over 20 fixed-seed samples,
+over the 15 mV of the plan. Doubling the input pair's area gave only
+14.87 mV; MI1/MI2 at 2u again give 11.25 mV (runs/sa_offset_sigma_ss_hot.txt).
+
+7. Timing and control after the revised plan
+--------------------------------------------
+
+**Timing bench stopped on a stale initial condition.** After the timing
+block was redrawn, an ``.ic`` line of its bench no longer matched the block,
+and ngspice stopped on it before the run. The line was rewritten for the
+new block.
+
+**Slow read wordline stopped the run.** Ending the read wordline through
+WLE at the row drivers first gave a wordline pulse of about 400 ps with a
+slow fall, and the run stopped in it. The load on WLE was cut and the NOR
+that drives it skewed for a fast fall.
+
+**DONE modelled as a data path in the flow.** With DONE as data, the
+acknowledge flops showed a hold slack of -5.77 ns that does not exist, and
+clock tree synthesis stopped on a dont_touch net. DONE is now a clock in the
+constraints, with its measured arrival, and clock tree synthesis runs on CE
+only.
+
+**Stale control netlist behind a pipe.** A build piped into ``tail`` took
+tail's exit status, so a failed flow went unseen and a bench ran the
+previous control netlist. Builds are run without a pipe.
+
+8. Drawn core
+-------------
+
+**Bitline load of 26.4 fF.** The first bit cell ran its VSS line too close
+beside BL, and the extracted bitline load was 26.4 fF. The line was narrowed
+and kept 0.4 um off, for 22 fF.
+
+**Replica wordline coupled into the replica bitline.** RWL ran next to RBL
+over the replica column, and moved RBL at every read. It was moved 0.9 um
+away.
+
+**Layout script wrote the array into every file.** The script wrote the
+whole top cell into the bit cell and replica cell files as well, so their
+checks ran on the array. Each file now holds its own cell only.
+

@@ -96,7 +96,7 @@ def main(folder):
             ("row decoder and replica wordline", result["rowdec"]),
             ("column decoder", result["coldec"]),
             ("timing", result["timing"]),
-            ("pin and control net buffers", result["macro"] - core),
+            ("routed control with its pin and net buffers", result["macro"] - core),
             ("output loads of the bench", total - result["macro"]),
             ("total from the bench supply", total)]
     for label, value in rows:
