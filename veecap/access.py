@@ -10,18 +10,26 @@ def selected_columns(addr):
     return [4 * bit + (addr & 3) for bit in range(4)]
 
 
-def done_return(table, cycles):
-    """Latest DONE fall after its own CE edge, and least time from a DONE fall to the next edge."""
+def access_edges(table, cycles):
+    """Index, CE edge, half supply and cycle time of every access of the sequence."""
     time, supply = table["time"], vector(table, "vdd")
-    clock_wave, done_wave = vector(table, "ce"), vector(table, "done")
+    clock_wave = vector(table, "ce")
     tcyc, tstart = timing(table)
-    returns, slacks = [], []
     for index, cycle in enumerate(cycles):
         if cycle.op == "idle":
             continue
         edge_time = tstart + index * tcyc
         half = 0.5 * waves.at(time, supply, edge_time)
         clock = waves.first_crossing(time, clock_wave, half, True, edge_time - 0.25 * tcyc, edge_time + 0.25 * tcyc)
+        yield index, clock, half, tcyc
+
+
+def done_return(table, cycles):
+    """Latest DONE fall after its own CE edge, and least time from a DONE fall to the next edge."""
+    time = table["time"]
+    clock_wave, done_wave = vector(table, "ce"), vector(table, "done")
+    returns, slacks = [], []
+    for index, clock, half, tcyc in access_edges(table, cycles):
         if clock is None:
             raise waves.WaveError(f"CE does not rise in cycle {index}")
         rise = waves.first_crossing(time, done_wave, half, True, clock)
@@ -42,16 +50,9 @@ def done_return(table, cycles):
 
 def start_delays(table, cycles):
     """CE to START of every access; the toggle of request makes it differ from cycle to cycle."""
-    time, supply = table["time"], vector(table, "vdd")
-    clock_wave, start_wave = vector(table, "ce"), vector(table, "start")
-    tcyc, tstart = timing(table)
+    time, start_wave = table["time"], vector(table, "start")
     delays = []
-    for index, cycle in enumerate(cycles):
-        if cycle.op == "idle":
-            continue
-        edge_time = tstart + index * tcyc
-        half = 0.5 * waves.at(time, supply, edge_time)
-        clock = waves.first_crossing(time, clock_wave, half, True, edge_time - 0.25 * tcyc, edge_time + 0.25 * tcyc)
+    for index, clock, half, tcyc in access_edges(table, cycles):
         start = None if clock is None else waves.first_crossing(time, start_wave, half, True, clock, clock + tcyc)
         if start is None:
             raise waves.WaveError(f"START does not rise after the CE edge of cycle {index}")
