@@ -4,93 +4,112 @@ Veecap is a 64-word by 4-bit single-port SRAM macro for IHP SG13G2, built for th
 
 ## 1. Block diagram
 
+The blocks and the nets between them are shown below.
+
 ```
- CE CSB WEB MODE A[5:0] D[3:0]         OEB
-   |  pin buffers (kit)                 |
-   v                                    |
+ CE CSB WEB OEB MODE A[5:0] D[3:0]
+   |  pin buffers (kit)
+   v
  +-------------------+  START  +--------------------------+
  | veecap_ctrl (SV)  |-------->| timing: replica trip,    |
- | input registers,  |<--------| fast/margin taps, write  |
- | cycle start, OE   |  DONE   | taps, event order        |
+ | request register, |<--------| WLE, fast/margin taps,   |
+ | input registers   |  DONE   | write taps, event order  |
  +-------------------+         +--------------------------+
-   | RA[3:0] CA[1:0] WD[3:0] WE     | PCHB EN WEN SAE LOAD
+   | RA[3:0] CA[1:0] WD[3:0] WE OE  | PCHB WLE WEN SAE LOAD
    v                                v
  +--------+  WL[15:0]  +-----------------------------------+
  | rowdec |----------->| array 16 x 16 + replica column    |
- | + RWL  |----------->| (bitcell: 6T + cap_cmim)          |
+ | + RWL  |----------->| (bitcell: 6T + cap_cmim), drawn   |
  +--------+            +-----------------------------------+
  +--------+  SEL[3:0]      | BL/BLB (4 columns a bit)
  | coldec |------------>  4 x column: precharge, 4:1 mux,
  +--------+               sense_amp, write_driver, out_latch --> Q[3:0]
 ```
 
-Bit b of a word sits in columns 4b to 4b+3, and A[1:0] picks one of them, so adjacent cells of a row belong to different words. A[5:2] picks the row.
+Bit b of a word sits in columns 4b to 4b+3, and A[1:0] picks one of them, so adjacent cells of a row belong to different words. A[5:2] picks the row. A read ends when eight replica cells pull the replica bitline through its trip gate, which drops WLE at the row drivers and fires SAE. A CE edge that arrives while DONE is still high is held by the control and served when DONE falls.
+
+The array with its replica column is drawn (layout/core.py, doc/layout.rst) and is 66.8 by 82.1 um, 5484 um2, or 21.4 um2 a bit without periphery. The kit's own 64 x 64 macro spends about 12.3 um2 a bit with its periphery. The MIM over each cell sets the pitch of 3.8 by 5.0 um.
+
+![array](doc/array.png)
 
 ## 2. Results
 
-The figures below come from the last `bash .ci/run` on a clean clone of commit 30171ab (2026-12-22), which is the design of this commit. That run ended SIGNOFF FAIL, only on the seven rows whose sf_cold runs stop in the supply ramp, which were not yet in `signoff/pending` at that commit. They are listed now, so the same run of this commit is expected to end SIGNOFF OPEN. It took 67 minutes on 8 cores (393 core-minutes). No layout is drawn yet, so every transistor figure comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), and the access control runs through d_cosim with a 0.8 ns output delay.
+The figures below come from `bash .ci/run` on a clean clone of commit b52b7ea (2026-12-22), whose design is that of this commit. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, open only on the read energy and the model, both listed in `signoff/pending`. It took 2 hours 2 minutes on 8 cores (778 core-minutes) and is kept whole in runs/ci_run.log, with its cost in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge runs on the extracted bit cell. The access, write and energy benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
 
-The specification rows stand as follows.
+The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Invariants, both modes | 0 errors | 0 | every corner, 10 runs | schematic | met |
-| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | tt, ss_hot, ff_cold, fs_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | schematic | met |
-| Read access, fast | 4 ns | 3.883 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Read access, margin | 8 ns | 4.336 ns | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Bitline split, fast | 100 mV | 577 mV | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Bitline split, margin | 200 mV | 820 mV | ss_hot (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Write margin, fast, 1.08 V, -40 C | 0 ps | 1122 ps | ff (sf_cold stops in the ramp) | schematic | open at sf_cold |
-| Critical charge | 12 fC | 18.90 fC | fs_hot | schematic | met |
-| Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 176.2 mV | fs_hot, sample 31 | schematic | met |
-| Read energy, fast, tt | 2 pJ | 2.564 pJ | tt | schematic | open |
+| Invariants, both modes | 0 errors | 0 | every corner, 10 runs | extracted array | met |
+| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner | extracted array | met |
+| Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | extracted array | met |
+| Read access, fast | 4 ns | 3.278 ns | ss_hot | extracted array | met |
+| Read access, margin | 8 ns | 4.121 ns | ss_hot | extracted array | met |
+| Bitline split, fast | 100 mV | 251.4 mV | sf_cold | extracted array | met |
+| Bitline split, margin | 200 mV | 766.2 mV | sf_cold | extracted array | met |
+| Write margin, fast, 1.08 V, -40 C | 0 ps | 789.7 ps | ff_cold | extracted array | met |
+| Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
+| Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
+| Read energy, fast, tt | 2 pJ | 3.219 pJ | tt | extracted array | open |
 | Model against transistors | 15% | none | | model (not built) | open |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
-| Setup slack, slow and fast, 5% derate | 0 ns | 0.568 ns | | routed control, OpenROAD | met |
-| Hold slack, slow and fast, 5% derate | 0 ns | 0.204 ns | | routed control, OpenROAD | met |
+| Setup slack, slow and fast, 5% derate | 0 ns | 0.461 ns | | routed control, OpenROAD | met |
+| Hold slack, slow and fast, 5% derate | 0 ns | 0.141 ns | | routed control, OpenROAD | met |
 | Routing and antenna violations | 0 | 0 | | routed control, OpenROAD | met |
-| START after address and data (project row) | 0 ns | 0.165 ns | | routed control, OpenROAD | met |
-| Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.39 uA | ff_cold at 125 C | schematic | met |
-| Critical charge (stretch) | 20 fC | 18.90 fC | fs_hot | schematic | missed |
+| Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.386 uA | ff_cold at 125 C | extracted array | met |
+| Critical charge (stretch) | 20 fC | 23.76 fC | fs_hot | extracted cell | met |
 
-The whole-macro benches also print the figures that the design review asks for. The ones below come from the same run.
+The project's own rows, from the same run, are given below.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Read current of one cell, drawn array | 15 uA or more | 37.21 uA | ss_hot | extracted array |
+| DONE low before the next CE edge, both modes | 1 ns or more | 1.718 ns | ss_hot, fast | extracted array |
+| DONE low before the next CE edge, longest write | 1 ns or more | 1.662 ns | ss_hot at 1.08 V, -40 C | extracted array |
+| Sense amplifier offset, 20 samples | within 100 mV | -28.11 mV | ss_hot | schematic |
+| Sense amplifier offset sigma, 20 samples | 15 mV or less | 11.25 mV | ss_hot | schematic |
+| Write flip of a cell, 10 samples | 1500 ps or less | 1379.9 ps | sf_cold | schematic |
+| START after address and data | 0 ns or more | 0.014 ns | | routed control, OpenROAD |
+
+The benches also print the figures that the design review asks for. The ones below come from the same run.
 
 | Figure | Value | Where |
 |---|---|---|
-| Highest Q with OEB high, from VDD = 0.3 V on | 33.8 mV | sf_cold |
-| Wordline to replica wordline skew | 3.7 to 6.1 ps | every corner run |
-| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.00, 1.15, 0.65, 1.09 ns | ss_hot, fast |
-| Read wordline pulse | 0.53 to 1.79 ns | ff_cold fast to ss_hot margin |
-| Write wordline pulse | 1.18 to 5.28 ns | ff_cold fast to ss_hot margin |
-| Write flip, wordline 50% to both nodes within 10% | 616 to 1205 ps | ff to ss at -40 C |
-| Precharge on after write driver off | 1392 ps or more | -40 C, 1.08 V |
-| Bitline swing at the read wordline fall | 1053 mV | tt |
-| Critical charge, node holding 1 and node holding 0 | 18.9 and 38.5 fC | fs_hot |
-| Lowest voltage of the unstruck node, strike on a node holding 1 | -0.83 V | sf_cold |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.210, 0.971, 0.394, 0.704 ns | ss_hot, fast |
+| Same stages, budget of the plan at ss_hot | 1.2, 0.9, 0.4, 0.75 ns | |
+| Wordline to replica wordline skew | -5.2 to -0.9 ps | every corner |
+| DONE's return after CE | 3.22 to 10.24 ns | ff_cold fast to ss_hot margin |
+| Bitline swing at the read wordline fall | 303.9 mV | tt |
+| Write wordline pulse, fast, 1.08 V, -40 C | 1613 to 3084 ps | ff_cold to ss_hot |
+| Write flip, wordline 50% to both nodes within 10% | 823 to 1561 ps | ff_cold to ss_hot at -40 C |
+| Precharge on after write driver off | 672 ps or more | ff_cold, -40 C, 1.08 V |
 
-Records that are not part of CI are kept under `runs/`, each with the command that made it. Among them are the Cm sweep at fs_hot (18.9 fC at the 2.3 um MIM), 300 SNM samples at fs_hot (mean 193 mV, mean less 3.3 sigma 164 mV), and the cost of the whole-macro benches. That cost is about 390 core-minutes for a whole run, or 50 to 60 minutes on 8 cores by estimate, and each checkerboard run took over 45 minutes of one core in the last CI run. The 30-minute aim is missed, and the checkerboard is most of it.
+Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
 
-Open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (2.56 pJ against 2 pJ), the sf_cold runs of the access, write and checkerboard benches, which stop in the supply ramp, the Python model, the drawn array, three planted faults, the pattern target and the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ now counted), the CI cost (778 core-minutes against 200, of which the six checkerboard runs take 563 at 85 to 104 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and the parts of the next step: the Python model, the two planted circuit faults, the pattern target, the datasheet and the control's all-one power-up.
 
 ## 3. Building and testing
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. `make all` builds the leaf netlists, the control's d_cosim library and the bench stimulus. The test command is:
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, KLayout with its Python module (`PYTHON_EXE`), Magic, netgen, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. `make all` builds the leaf netlists, the drawn cells, the control's d_cosim library, the routed control and its transistor netlist, and the bench stimulus. The test command is:
 
 ```
 make check
 ```
 
-It runs the pytest suite, then `signoff run signoff/veecap.toml` whole, and prints `signoff/pending`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `bash .ci/run` installs the packages and runs the same command.
+It runs the pytest suite, then `signoff run signoff/array.toml` (DRC, LVS, extraction and the read current of the drawn array) and `signoff run signoff/veecap.toml` (every row of the specification), and prints `signoff/pending`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `bash .ci/run` installs the packages and runs the same command.
+
+The folders of the project are listed below.
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, netlisted into build/xschem |
 | spice/ | array, column, rowdec, timing, core and macro subcircuits |
+| layout/ | the drawn bit cell, replica cell and array, and the array picture |
 | rtl/, tb/ | access control, its d_cosim wrapper and its Icarus benches |
+| flow/ | the control through the stock OpenROAD flow, and its transistor netlist |
 | benches/ | ngspice decks run by signoff |
 | veecap/ | measurement scripts and bench stimulus |
-| flow/ | the control through the stock OpenROAD flow |
+| tests/ | pytest cases, and the planted faults |
 | runs/ | recorded runs, each with the command that made it |
-| doc/ | design review and design failures |
+| doc/ | layout, design review and design failures |
