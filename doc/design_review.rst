@@ -117,7 +117,8 @@ named here is committed under ``runs/`` with the command that made it.
      - The crossing runs include ss with cap bcs.
      - runs/crossings.txt, made with runs/crossings.toml: the cell benches
        and the access, column, sense amplifier and timing benches at ss
-       cold, ff hot at 1.08 V, ss with cap bcs and ff with cap wcs.
+       cold, ff hot at 1.08 V, ss with cap bcs and ff with cap wcs. Two
+       project bounds are missed there and listed in signoff/pending.
    * - 13
      - serious
      - START may reach the decoder before the row address in the routed
@@ -163,8 +164,9 @@ named here is committed under ``runs/`` with the command that made it.
      - A CE edge that found DONE high was dropped without a trace.
      - The control holds a request made while DONE is high and serves it
        when DONE falls (request and acknowledge toggles). DONE is a clock in
-       the flow's constraints with its measured arrival. The datasheet gives
-       each mode's minimum cycle from DONE's return.
+       the flow's constraints with its measured arrival. Each mode's minimum
+       cycle from DONE's return is for the datasheet, which is not written
+       yet (signoff/pending).
      - rows done_return (access bench, both modes, every corner) and
        done_return_write (write bench, 1.08 V, -40 C, every corner); the
        logic bench's held-edge case; the invariants sequence changes MODE

@@ -161,14 +161,14 @@ checkerboard, on the d_cosim control, ramps in 10 ns.
 **Charge tolerance above every node's error.** The charge tolerance of
 1e-13 C chosen for cost (above) later set the floor of the truncation-error
 tolerance above the error of every node, so the step grew to its 1 ns bound
-whatever switched. A read wordline of 400 ps got two time points, the split
-at sf_cold read 92 mV in one run and 218 mV in another against 254 mV with a
-20 ps bound, the access time at ss_hot read 0.69 ns short, and runs stopped
-with "timestep too small" on pin buffers and DONE at ss_hot, ff_cold and
-sf_cold (the buffer on CE had been enlarged for one of them before the cause
-was known). With ngspice's own 1e-14 C every one of those runs passes and
-agrees with the 20 ps reference within 1.5%, at about 1.4 times the time
-points (runs/step_control.txt).
+whatever switched. A read wordline of 400 ps got two time points, and the
+split at sf_cold read 92 mV in one run and 218 mV in another against 254 mV
+with a 20 ps bound. On an earlier netlist the access time at ss_hot read
+0.69 ns short of a 20 ps bound (runs/access_timestep_ss_hot.txt). Runs at
+ss_hot and ff_cold stopped with "timestep too small" on pin buffers. With
+ngspice's own 1e-14 C both of those runs pass, and the sf_cold access agrees
+with the 20 ps reference within 1.5% for access time and 1% for split, at
+about 1.4 times the time points (runs/step_control.txt).
 
 **KLU accepted a wrong solution.** Factoring with KLU cut the extracted
 write run from 163 s to 103 s, but the access bench at ff_cold then read
@@ -229,4 +229,20 @@ away.
 **Layout script wrote the array into every file.** The script wrote the
 whole top cell into the bit cell and replica cell files as well, so their
 checks ran on the array. Each file now holds its own cell only.
+
+9. Crossings of the ranges
+--------------------------
+
+**Offset sigma of 16.6 mV at ff, 1.08 V, 125 C.** At this crossing the
+sense amplifier's offset sigma over 20 samples is over the plan's 15 mV,
+which holds at ss_hot. Wider coupling or input pairs moved it by 2% at most,
+and one sample is the widest in every design, so the spread comes from
+devices not yet sized for matching (the second-stage latch or the output
+latch's load). Not mended; it is listed in signoff/pending, with its four
+attempts in runs/sa_offset_ff_hot_low.txt.
+
+**Cell flip over the project's 1500 ps at ss and -40 C.** The bound of the
+write_flip_mismatch row was set from the sf_cold write wordline, and the
+flip at ss_cold reaches 1616 ps. The write wordline is longer there, and the
+write bench meets its row with 1522 ps of margin. Listed in signoff/pending.
 
