@@ -34,7 +34,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 ## 2. Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit b52b7ea (2026-12-22), whose design is that of this commit. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, open only on the read energy and the model, both listed in `signoff/pending`. It took 2 hours 2 minutes on 8 cores (778 core-minutes) and is kept whole in runs/ci_run.log, with its cost in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge runs on the extracted bit cell. The access, write and energy benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
+The figures below come from `bash .ci/run` on a clean clone of commit b52b7ea (2026-12-22), whose design is that of this commit; the commits after it change records, documents and the checkerboard's time-out (150 to 210 minutes) only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, open only on the read energy and the model, both listed in `signoff/pending`. It took 2 hours 2 minutes on 8 cores (778 core-minutes) and is kept whole in runs/ci_run.log, with its cost in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge runs on the extracted bit cell. The access, write and energy benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
