@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout picture cosim gates stimulus logic reset test check clean
+.PHONY: all netlists layout picture plots cosim gates stimulus logic reset test check clean
 
 all: netlists layout cosim gates stimulus
 
@@ -42,6 +42,11 @@ $(LAYOUTS) &: layout/core.py
 # The picture is committed, so it is remade only on request
 picture: $(BUILD)/layout/array.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/array.png
+
+# The datasheet plots are committed and drawn from the records in runs/, so
+# they too are remade only on request (needs matplotlib)
+plots:
+	python3 doc/plots.py
 
 # ------------------------------------------------------------------------------
 #  Access control for d_cosim

@@ -34,6 +34,8 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 ## 2. Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
+
 The figures below come from `bash .ci/run` on a clean clone of commit b52b7ea (2026-12-22), whose design is that of this commit; the commits after it change records, documents and the checkerboard's time-out (150 to 210 minutes) only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, open only on the read energy and the model, both listed in `signoff/pending`. It took 2 hours 2 minutes on 8 cores (778 core-minutes) and is kept whole in runs/ci_run.log, with its cost in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge runs on the extracted bit cell. The access, write and energy benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
@@ -91,7 +93,7 @@ The open items, each with its reason, are listed in `signoff/pending` and printe
 
 ## 3. Building and testing
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, KLayout with its Python module (`PYTHON_EXE`), Magic, netgen, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. `make all` builds the leaf netlists, the drawn cells, the control's d_cosim library, the routed control and its transistor netlist, and the bench stimulus. The test command is:
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, KLayout with its Python module (`PYTHON_EXE`), Magic, netgen, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. `make all` builds the leaf netlists, the drawn cells, the control's d_cosim library, the routed control and its transistor netlist, and the bench stimulus. The test command is:
 
 ```
 make check
@@ -112,4 +114,4 @@ The folders of the project are listed below.
 | veecap/ | measurement scripts and bench stimulus |
 | tests/ | pytest cases, and the planted faults |
 | runs/ | recorded runs, each with the command that made it |
-| doc/ | layout, design review and design failures |
+| doc/ | datasheet and its plots, layout, design review and design failures |
