@@ -339,9 +339,9 @@ on the extracted array (CI run).
      -
      - cycle less 1 ns
 
-In the same runs the precharge returns at least 672 ps after the write
-drivers release (ff). At their own corners the checkerboard runs give a write wordline of
-1.11 ns (ff_cold) to 3.09 ns (ss_hot) in fast mode, and 2.84 ns at tt in
+In the same runs the precharge returns at least 672 ps after the write drivers
+release (ff). At their own corners the checkerboard runs give a write wordline
+of 1.11 ns (ff_cold) to 3.09 ns (ss_hot) in fast mode, and 2.84 ns at tt in
 margin mode.
 
 5. Characteristics across the corners
@@ -605,9 +605,10 @@ rerun of the energy bench with one supply a block).
    * - Total
      - 3.213
 
-The array draws its energy through the precharge, so it shows none of its
-own. The rerun's total is 3.213 pJ against the bench's 3.219 pJ. The standby leakage of the array at ff, 1.32 V and 125 C (bcs) is
-2.386 uA, of which the cells take 1.914 uA and the bitlines 0.472 uA.
+The array draws its energy through the precharge, so it shows none of its own.
+The rerun's total is 3.213 pJ against the bench's 3.219 pJ. The standby
+leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of which the
+cells take 1.914 uA and the bitlines 0.472 uA.
 
 5.6 Mismatch of the periphery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -689,12 +690,12 @@ the extracted array with the schematic periphery.
 
 The crossings ran the qcrit, snm, leakage, access, column, sa_offset and
 timing benches, and one write run. Every row of the specification among them
-is met there. Two bounds of the project are missed, and both stand in signoff/pending. The sense
-amplifier offset sigma is 16.63 mV at ff_hot_low against 15 mV, with every
-sample within 100 mV. The write flip of a cell is 1615.8 ps at ss_cold and
-1537.8 ps at ss_cap_bcs against 1500 ps, while the write bench still gives
-1522 ps of write margin at ss, 1.08 V and -40 C, and 1375 ps at ss_cap_bcs
-with 125 C.
+is met there. Two bounds of the project are missed, and both stand in
+signoff/pending. The sense amplifier offset sigma is 16.63 mV at ff_hot_low
+against 15 mV, with every sample within 100 mV. The write flip of a cell is
+1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps, while the
+write bench still gives 1522 ps of write margin at ss, 1.08 V and -40 C, and
+1375 ps at ss_cap_bcs with 125 C.
 
 7. Not measured
 ---------------
@@ -714,7 +715,8 @@ The following figures are not given, because they have not been measured.
   The area of the whole macro is not known for the same reason.
 * Power-up with the control starting from all ones, since its co-simulation
   starts every flop at zero.
-* Noise. Every figure is a transient one, and no noise analysis was run.
+* Noise. No noise analysis was run, and the transient runs carry no device
+  noise.
 
 8. Sources and runs
 -------------------
