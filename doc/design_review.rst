@@ -209,19 +209,28 @@ named here is committed under ``runs/`` with the command that made it.
      - serious
      - The CI budget had no room for the model.
      - The model's runs are budgeted with it; mismatch samples are drawn in
-       one process a statistic.
-     - Open with the model (signoff/pending, model).
+       one process a statistic, and the row that its planted fault aims at
+       (model_sense_offset) is held at tt alone.
+     - model bench timed at tt, runs/model_bench_tt.txt; not yet timed
+       after a change of the extracted array, nor in a whole CI run.
    * - 22
      - serious
      - A command bench's header loads no mismatch sections for a row
        without samples, so a model's samples could be identical.
-     - The model bench writes its own mismatch decks.
-     - Open with the model (signoff/pending, model).
+     - The model bench writes its own mismatch decks, with each
+       ``mos_<process>`` section swapped for its mismatch section and a seed
+       of its own, and fails on identical samples.
+     - tests/test_model.py (zero, negative and non-finite sigma, identical
+       samples, the header swap); the SNM, offset and flip samples of
+       runs/model_bench_tt.txt.
    * - 23
      - serious
      - A model bench could run an array without its loads.
-     - The model bench lists every block its access deck reaches.
-     - Open with the model (signoff/pending, model).
+     - The model bench lists every block its access deck reaches, includes
+       its netlist first, and stops if a project SPICE file that it includes
+       defines a listed cell.
+     - ``model.transistor_access_ns`` against the access bench's
+       ``access_ns`` at tt, mode 0, runs/model_bench_tt.txt.
    * - 24
      - serious
      - The read wordline fell 0.3 ns after SAE, leaving about 1 V of swing
@@ -235,5 +244,6 @@ named here is committed under ``runs/`` with the command that made it.
      - The access budget did not match the measured stages.
      - Stages re-based on the measured ones: 1.2, 0.9, 0.4 and 0.75 ns,
        3.55 ns in all at ss_hot.
-     - access bench, one figure a stage; the model's stages are open with
-       the model.
+     - access bench, one figure a stage; the model bench prints the same
+       four stages from the model beside the transistor ones
+       (runs/model_bench_tt.txt).
