@@ -76,11 +76,6 @@ def test_either_of_two_failures():
     assert model.either(0.2, 0.1) == pytest.approx(0.28)
 
 
-def test_log10_probability_floors_zero():
-    assert model.log10_probability(1e-12) == pytest.approx(-12)
-    assert math.isfinite(model.log10_probability(0.0))
-
-
 # ------------------------------------------------------------------------------
 #  The model as a whole
 # ------------------------------------------------------------------------------

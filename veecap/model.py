@@ -165,11 +165,6 @@ def either(first, second):
     return 1 - (1 - first) * (1 - second)
 
 
-def log10_probability(probability):
-    """log10 of a probability, floored at the smallest normal double."""
-    return math.log10(max(probability, np.finfo(float).tiny))
-
-
 # ------------------------------------------------------------------------------
 #  The model at one supply
 # ------------------------------------------------------------------------------

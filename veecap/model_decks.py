@@ -4,8 +4,6 @@
 
 import re
 
-from . import patterns
-
 SUPPLIES = (1.08, 1.2, 1.32)
 
 
@@ -593,7 +591,3 @@ def access_deck(prologue_text, supply, stimulus):
         control += [f"let bl{column} = v(xdut.xcore.BL{column})", f"let blb{column} = v(xdut.xcore.BLB{column})"]
     control += [f"wrdata access.txt {ACCESS_VECTORS}", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
-
-
-def access_stimulus():
-    return patterns.stimulus(patterns.access(), {})
