@@ -2,7 +2,6 @@
 #  model_bench.py   block runs, model fit and transistor access
 # ==============================================================================
 
-import concurrent.futures
 import math
 import os
 import re
@@ -293,11 +292,9 @@ def main():
     try:
         levels = check_levels(netlist)
 
-        # The whole macro runs beside the block decks, on a second core
-        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-            transistor_run = pool.submit(transistor_access, folder, header, netlist, levels, supply)
-            found = blocks(folder, header, netlist, levels)
-            transistor = transistor_run.result()
+        # One ngspice at a time, since each sign-off worker has one core
+        transistor = transistor_access(folder, header, netlist, levels, supply)
+        found = blocks(folder, header, netlist, levels)
 
         fitted = model.Model(found)
         figures = report(fitted, transistor, supply)
