@@ -124,7 +124,7 @@ section 4.
 The cycles below are the shortest that were simulated, at 50% duty. At these
 cycles DONE fell at least 1 ns before the next CE edge at every corner, in
 every access in which it was measured. The latest return of DONE after CE is
-taken from the CI run of section 8.
+taken from the CI run of section 9.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +257,9 @@ wordline at every corner in both modes.
 
 Read access at tt against the supply is plotted below from the transistor
 runs of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
-control). At 1.2 V both modes repeat the CI run's figures. The model's curve
-is not drawn, because the model is not built yet.
+control). At 1.2 V both modes repeat the CI run's figures. The lines are the
+model's access in each mode, refitted from the model bench run at tt
+(runs/model_curves.txt), and section 7 compares the two.
 
 .. image:: access_vdd.png
 
@@ -392,8 +393,10 @@ temperature say so.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows of the specification stand as follows in the CI run. The source
-column uses the terms of section 8. The worst value is the worst over every
-corner that the row names, and section 5.3 gives each corner.
+column uses the terms of section 9. The worst value is the worst over every
+corner that the row names, and section 5.3 gives each corner. The model's
+row is the exception, since the CI run came before the model. Its figure
+comes from the model bench run of section 9 at tt and ss_hot alone.
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +474,12 @@ corner that the row names, and section 5.3 gives each corner.
      - tt
      - extracted array
      - missed
-   * - Model access against transistors
+   * - Model access against transistors, fast
      - 15%
-     - none
-     -
+     - 3.82%
+     - ss_hot
      - model
-     - not built
+     - met at tt and ss_hot
    * - Standby leakage, 1.32 V, 125 C (stretch)
      - 5 uA
      - 2.386 uA
@@ -697,13 +700,233 @@ against 15 mV, with every sample within 100 mV. The write flip of a cell is
 write bench still gives 1522 ps of write margin at ss, 1.08 V and -40 C, and
 1375 ps at ss_cap_bcs with 125 C.
 
-7. Not measured
+7. Model
+--------
+
+7.1 Stages
+~~~~~~~~~~
+
+The Python model (veecap/model.py) predicts the read access in each mode and
+the read and write failure probability of one bit from block figures. The
+model bench measures every block figure at 1.08, 1.2 and 1.32 V at the corner
+under study, and the model carries each figure to any supply between them by
+the parabola through the three points. The block runs use the netlist of the
+transistor benches, so the array and the bit cell are extracted and the
+periphery is schematic.
+
+The read access is the sum of the four stages below. V is the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Stage
+     - Equation
+     - Block run
+   * - CE to START
+     - t_control
+     - The routed control alone, in kit transistors
+   * - START to wordline
+     - t_decode
+     - Decoder and timing without the array: precharge release, wordline
+       enable and row driver gates
+   * - Wordline to SAE
+     - t_skew + C_rbl (V/2) / I_rbl + t_trip
+     - Extracted array with one bit slice for I_rbl and C_rbl. Trip and tap
+       gates, fed by a ramp of the replica slope, for t_trip in each mode
+   * - SAE to Q
+     - t_output
+     - Four sense amplifiers and output latches at the predicted split
+
+The split at SAE is I_cell (t_develop - t_skew) / C_bl, limited to the supply.
+C_bl is found from the time that the cell current takes to pull a floating
+bitline down by 100 mV, and C_rbl from the time that the replica current takes
+to pull the replica bitline to half the supply. Each capacitance is the mean
+of its values at the three supplies.
+
+The failure probabilities are Gaussian tails of the mismatch samples listed
+below, each set drawn with a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Failure
+     - Counted as
+     - Samples at each supply
+   * - Read
+     - Split less the mean offset below the offset, plus SNM below zero. The
+       sum bounds the union of the two.
+     - 20 sense amplifiers (seed 202), 50 bit cells (seed 101)
+   * - Write
+     - Cell flip later than the fast mode write pulse
+     - 10 bit cells written through their write drivers (seed 303)
+
+The critical charge is fitted as well and printed by the bench, but it enters
+neither probability.
+
+7.2 Effects left out
+~~~~~~~~~~~~~~~~~~~~
+
+The model leaves out the following effects.
+
+* The fall of cell current as the bitline drops. Both capacitances are
+  effective values that absorb it, one for every supply.
+* The delay between the wordline's 50% point and the turn-on of the access
+  device. The bitline is taken to start falling at the 50% point.
+* The development after SAE, while the wordline falls.
+* A split that changes while the sense amplifier resolves. The sense and
+  output delay is measured at a fixed split.
+* Wire resistance, since the extracted array holds capacitance only.
+* The data held by the neighbouring cells, in both failure probabilities.
+* Writes in margin mode.
+
+7.3 Agreement with transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench compares the model's fast mode access with the access run of
+the whole macro in transistors at the corner's own supply. The stages of both
+are given below (model bench run, runs/model_bench_tt.txt). The transistor
+stages are measured on the bench's own access run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Stage (ns)
+     - tt, transistors
+     - tt, model
+     - ss_hot, transistors
+     - ss_hot, model
+   * - CE to START
+     - 0.773
+     - 0.784
+     - 1.210
+     - 1.219
+   * - START to wordline
+     - 0.614
+     - 0.597
+     - 0.971
+     - 0.944
+   * - Wordline to SAE
+     - 0.243
+     - 0.198
+     - 0.394
+     - 0.314
+   * - SAE to Q
+     - 0.429
+     - 0.414
+     - 0.704
+     - 0.676
+   * - Access
+     - 2.058
+     - 1.992
+     - 3.278
+     - 3.153
+   * - Split (mV)
+     - 307.6
+     - 305.9
+     - 256.0
+     - 264.3
+
+The model's access is 3.23% shorter than the transistors' at tt and 3.82%
+shorter at ss_hot, against the 15% that the specification allows at each
+corner. Most of the difference is in the wordline to SAE stage (45 of 66 ps
+at tt, 80 of 125 ps at ss_hot). The sign-off also runs the model bench at
+ff_cold, sf_cold and fs_hot. Those runs are not recorded here, because the CI
+run of section 9 came before the model.
+
+Against supply at tt, the model's curve (runs/model_curves.txt) and the
+transistor points of runs/access_vdd_tt.txt compare as follows. Both are
+drawn in the plot of section 4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - VDD (V)
+     - Fast, model / transistors (ns)
+     - Fast, model error
+     - Margin, model / transistors (ns)
+     - Margin, model error
+   * - 1.08
+     - 2.498 / 2.600
+     - -3.90%
+     - 3.109 / 3.204
+     - -2.98%
+   * - 1.20
+     - 1.992 / 2.058
+     - -3.23%
+     - 2.487 / 2.547
+     - -2.35%
+   * - 1.32
+     - 1.667 / 1.701
+     - -2.02%
+     - 2.088 / 2.110
+     - -1.03%
+
+7.4 Failure probability
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The failure probability of one bit in one access, as log10, is given below at
+tt and ss_hot from the model (runs/model_curves.txt, refitted from the model
+bench runs of runs/model_bench_tt.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - VDD (V)
+     - tt, read, fast
+     - tt, read, margin
+     - tt, write
+     - ss_hot, read, fast
+     - ss_hot, read, margin
+     - ss_hot, write
+   * - 1.08
+     - -150.4
+     - -150.4
+     - -76.3
+     - -136.9
+     - -136.9
+     - -56.1
+   * - 1.20
+     - -183.8
+     - -183.8
+     - -73.3
+     - -159.9
+     - -165.6
+     - -36.0
+   * - 1.32
+     - -184.6
+     - -216.8
+     - -46.7
+     - -155.3
+     - -193.8
+     - -23.4
+
+The same figures are plotted below over the supply range in steps of 20 mV.
+
+.. image:: failure_vdd.png
+
+At low supply the SNM sets the read figure in both modes. In fast mode the
+split against the offset takes over above about 1.24 V at tt and 1.18 V at
+ss_hot, where the SNM has grown and the offset sigma rises faster than the
+split. The write figure rises with supply, because the fast write pulse
+shortens faster than the cell's flip. The worst figure over the range is
+-23.4, a write at ss_hot and 1.32 V.
+
+Each figure is a Gaussian tail fitted to 10 to 50 samples. Far beyond the
+reach of those samples it states the margin in sigma, not a measured failure
+rate.
+
+8. Not measured
 ---------------
 
 The following figures are not given, because they have not been measured.
 
-* Read and write failure probability against supply, and the model's access
-  time. Both come from the Python model, which is not built.
+* The model's figures at ff_cold, sf_cold and fs_hot, which the sign-off
+  computes but no recorded run holds, and the model at any crossing.
 * Setup and hold times of the inputs against CE, and cycles shorter than 10 ns
   in fast mode and 16 ns in margin mode.
 * The return of DONE after a write in margin mode, and the write margin in
@@ -718,7 +941,7 @@ The following figures are not given, because they have not been measured.
 * Noise. No noise analysis was run, and the transient runs carry no device
   noise.
 
-8. Sources and runs
+9. Sources and runs
 -------------------
 
 Every figure above names its source in one of the terms below. The
@@ -742,7 +965,8 @@ schematic, since part of the circuit is not drawn.
    * - schematic
      - The xschem schematic of the block
    * - model
-     - The Python model, not built yet
+     - The Python model, fitted from the block runs of the model bench at
+       the same corner (section 7)
 
 The runs that gave the figures are listed below. Each record under ``runs/``
 holds the command that made it.
@@ -770,6 +994,11 @@ holds the command that made it.
    * - Energy by block
      - The energy bench rerun with one supply a block
      - runs/energy_blocks_tt.txt
+   * - Model bench
+     - ``signoff sim signoff/veecap.toml model --corner tt,ss_hot -j 2
+       --out o_model`` on commit 74c2bc8, then ``runs/model_curves.py`` on
+       its two run folders
+     - runs/model_bench_tt.txt, runs/model_curves.txt
 
 The plots are drawn by doc/plots.py (``make plots``) from the records of the
-supply sweeps.
+supply sweeps and of the model's curves.

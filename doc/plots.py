@@ -2,21 +2,18 @@
 #  plots.py   makes the datasheet plots from recorded runs
 # ==============================================================================
 
-"""Makes doc/access_vdd.png and doc/qcrit_vdd.png from the records in runs/.
+"""Makes doc/access_vdd.png, doc/failure_vdd.png and doc/qcrit_vdd.png from the records in runs/.
 
-Usage: python3 doc/plots.py [--access-model CSV]
-The optional CSV (columns mode, vdd, access_ns) is drawn as the model's curve
-beside the transistor points of the access plot.
+Usage: python3 doc/plots.py
 """
 
-import argparse
-import csv
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ACCESS_RECORD = ROOT / "runs/access_vdd_tt.txt"
 QCRIT_RECORD = ROOT / "runs/qcrit_vdd.txt"
+MODEL_RECORD = ROOT / "runs/model_curves.txt"
 
 RUN = re.compile(r"^  (\S+)$")
 FIGURE = re.compile(r"^    ([a-z0-9_]+)\s+(\S+)$")
@@ -61,11 +58,37 @@ def sweep(runs, prefix, figure):
 
 
 def read_model(path):
+    """Model curves of runs/model_curves.py by corner, each a column name to a list."""
+    lines = path.read_text().splitlines()
+    header = [k for k, line in enumerate(lines) if line.split()[:2] == ["corner", "vdd"]]
+    if len(header) != 1:
+        raise SystemExit(f"plots: {path} holds {len(header)} tables of model curves, one expected")
+    names = lines[header[0]].split()
     curves = {}
-    with open(path, newline="") as stream:
-        for row in csv.DictReader(stream):
-            curves.setdefault(int(row["mode"]), []).append((float(row["vdd"]), float(row["access_ns"])))
-    return {mode: sorted(points) for mode, points in curves.items()}
+    for line in lines[header[0] + 1:]:
+        if not line.strip():
+            break
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SystemExit(f"plots: {path}: model curve row {line!r} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise SystemExit(f"plots: {path}: model curve row {line!r} is not numeric") from None
+        corner = curves.setdefault(fields[0], {name: [] for name in names[1:]})
+        for name, value in zip(names[1:], values):
+            corner[name].append(value)
+    if not curves:
+        raise SystemExit(f"plots: {path} holds no model curve")
+    return curves
+
+
+def model_access(curves, corner="tt"):
+    """Access curve of one corner by mode, as (vdd, ns) pairs."""
+    if corner not in curves:
+        raise SystemExit(f"plots: no model curve at {corner}")
+    columns = curves[corner]
+    return {mode: sorted(zip(columns["vdd"], columns[f"access_{label}_ns"])) for mode, label in MODES.items()}
 
 # ------------------------------------------------------------------------------
 #  Plots
@@ -82,18 +105,18 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def finish(figure, axes, note, path):
+def finish(figure, axes, note, path, **legend):
     axes.set_xlabel("VDD (V)")
     axes.set_xticks([1.08, 1.2, 1.32])
     axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.legend(fontsize=8)
+    axes.legend(**{"fontsize": 8, **legend})
     figure.text(0.01, 0.01, note, fontsize=6.5, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     pyplot().close(figure)
 
 
-def access_plot(runs, path, model=None, model_source=None):
+def access_plot(runs, path, model=None):
     """Access time at tt by mode; model maps a mode to (vdd, ns) pairs."""
     figure, axes = pyplot().subplots(figsize=SIZE)
     for mode, label in MODES.items():
@@ -105,10 +128,25 @@ def access_plot(runs, path, model=None, model_source=None):
                       label=f"{label}, model")
     axes.set_ylabel("Read access from CE (ns)")
     axes.set_ylim(bottom=0)
-    note = "tt, 27 C. Extracted array, schematic periphery. runs/access_vdd_tt.txt"
+    note = "tt, 27 C. Transistors: extracted array, schematic periphery, runs/access_vdd_tt.txt"
     if model:
-        note += f". Model: {model_source}"
+        note += ".\nModel: model bench run at tt, runs/model_curves.txt"
     finish(figure, axes, note, path)
+
+
+def failure_plot(curves, path):
+    figure, axes = pyplot().subplots(figsize=SIZE)
+    styles = (("read_fast_log10", "read, fast", "-"), ("read_margin_log10", "read, margin", ":"),
+              ("write_log10", "write, fast", "--"))
+    for corner, color in (("tt", "C0"), ("ss_hot", "C3")):
+        if corner not in curves:
+            raise SystemExit(f"plots: no model curve at {corner}")
+        for column, label, style in styles:
+            axes.plot(curves[corner]["vdd"], curves[corner][column], style, color=color, label=f"{corner}, {label}")
+    axes.set_ylabel("Failure probability, log10")
+    axes.set_ylim(-280, 0)
+    finish(figure, axes, "One bit, one access. Model: model bench runs at tt and ss_hot, runs/model_curves.txt", path,
+           fontsize=6.5, ncol=2, loc="lower left")
 
 
 def qcrit_plot(runs, path):
@@ -123,12 +161,9 @@ def qcrit_plot(runs, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Makes the datasheet plots from recorded runs.")
-    parser.add_argument("--access-model", type=Path, help="model access time, CSV of mode, vdd, access_ns")
-    arguments = parser.parse_args()
-
-    model = read_model(arguments.access_model) if arguments.access_model else None
-    access_plot(read_record(ACCESS_RECORD), ROOT / "doc/access_vdd.png", model, arguments.access_model)
+    curves = read_model(MODEL_RECORD)
+    access_plot(read_record(ACCESS_RECORD), ROOT / "doc/access_vdd.png", model_access(curves))
+    failure_plot(curves, ROOT / "doc/failure_vdd.png")
     qcrit_plot(read_record(QCRIT_RECORD), ROOT / "doc/qcrit_vdd.png")
 
 

@@ -3,11 +3,13 @@
 # ==============================================================================
 
 import importlib.util
+import math
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from scipy import stats
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,6 +22,7 @@ def load(path):
 
 
 ci_figures = load(Path("runs/ci_figures.py"))
+model_curves = load(Path("runs/model_curves.py"))
 plots = load(Path("doc/plots.py"))
 
 
@@ -117,3 +120,153 @@ def test_committed_records_give_three_supplies():
         assert len(plots.sweep(access, f"tt_mode_{mode}_", "access_ns")) == 3
     for corner in ("tt", "fs_hot"):
         assert len(plots.sweep(qcrit, f"{corner}_", "qcrit_fc")) == 3
+
+# ------------------------------------------------------------------------------
+#  doc/plots.py model curves
+# ------------------------------------------------------------------------------
+
+MODEL_RECORD = """Model curves at tt
+==================
+
+  corner    figure                bench    refit
+  tt        access_fast_ns        2.0      2.0
+
+  corner    vdd   access_fast_ns  access_margin_ns  read_fast_log10  read_margin_log10  write_log10
+  tt        1.32  1.7  2.1  -180  -210  -40
+  tt        1.08  2.5  3.1  -150  -150  -70
+  ss_hot    1.08  3.2  4.0  -130  -130  -50
+"""
+
+
+def test_model_curves_by_corner_and_mode(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(MODEL_RECORD)
+    curves = plots.read_model(record)
+    assert sorted(curves) == ["ss_hot", "tt"]
+    assert curves["tt"]["write_log10"] == [-40.0, -70.0]
+    assert plots.model_access(curves) == {0: [(1.08, 2.5), (1.32, 1.7)], 1: [(1.08, 3.1), (1.32, 2.1)]}
+
+
+def test_model_curve_row_short_of_a_column_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(MODEL_RECORD.replace("-210  -40", "-210"))
+    with pytest.raises(SystemExit):
+        plots.read_model(record)
+
+
+def test_model_curve_row_not_numeric_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(MODEL_RECORD.replace("-150  -150", "-150  nothing"))
+    with pytest.raises(SystemExit):
+        plots.read_model(record)
+
+
+def test_model_record_without_curves_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(MODEL_RECORD.split("  corner    vdd")[0])
+    with pytest.raises(SystemExit):
+        plots.read_model(record)
+
+
+def test_model_access_of_a_missing_corner_fails(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(MODEL_RECORD)
+    with pytest.raises(SystemExit):
+        plots.model_access(plots.read_model(record), "ff_cold")
+
+
+def test_committed_model_record_gives_both_corners_over_the_supply_range():
+    curves = plots.read_model(plots.MODEL_RECORD)
+    for corner in ("tt", "ss_hot"):
+        assert curves[corner]["vdd"][0] == 1.08 and curves[corner]["vdd"][-1] == 1.32
+        assert len(curves[corner]["vdd"]) == 13
+
+# ------------------------------------------------------------------------------
+#  runs/model_curves.py
+# ------------------------------------------------------------------------------
+
+# Block figures in printed units, flat in supply but for the cell and replica currents
+BLOCKS = {
+    "cell_current_ua": (40, 50, 60), "rbl_current_ua": (400, 500, 600),
+    "bl_capacitance_ff": (40,) * 3, "rbl_capacitance_ff": (100,) * 3,
+    "control_delay_ps": (800,) * 3, "decode_delay_ps": (600,) * 3, "skew_ps": (0,) * 3,
+    "trip_fast_ps": (100,) * 3, "trip_margin_ps": (400,) * 3, "output_delay_ps": (400,) * 3,
+    "write_pulse_ps": (2000,) * 3, "offset_mean_mv": (0,) * 3, "offset_sigma_mv": (10,) * 3,
+    "snm_mean_mv": (150,) * 3, "snm_sigma_mv": (20,) * 3, "flip_mean_ps": (800,) * 3,
+    "flip_sigma_ps": (100,) * 3, "qcrit_fc": (20, 22, 24),
+}
+TAGS = ("v1p08", "v1p20", "v1p32")
+
+
+def log10_sf(z):
+    return stats.norm.logsf(z) / math.log(10)
+
+
+def bench_log(**changes):
+    lines = []
+    for key, values in BLOCKS.items():
+        name, unit = key.rsplit("_", 1)
+        lines += [f"block_{name}_{tag}_{unit} = {value}" for tag, value in zip(TAGS, values)]
+
+    # 1.2 V: replica 100 fF over 0.6 V at 500 uA is 120 ps, split 50 uA over 220 ps into 40 fF
+    figures = {"access_fast_ns": 2.02, "access_margin_ns": 2.32, "split_fast_mv": 275.0}
+    for tag, replica, current in zip(TAGS, (135, 120, 110), (40, 50, 60)):
+        split_fast = current * (replica + 100) / 40
+        split_margin = current * (replica + 400) / 40
+        snm = log10_sf(150 / 20)
+        figures[f"read_fail_fast_log10_{tag}"] = max(snm, log10_sf(split_fast / 10))
+        figures[f"read_fail_margin_log10_{tag}"] = max(snm, log10_sf(split_margin / 10))
+        figures[f"write_fail_log10_{tag}"] = log10_sf(1200 / 100)
+    figures.update(changes)
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_folder_of_model(tmp_path, log=None, header="* tt\n.temp 27\n.param vdd=1.2\n"):
+    folder = tmp_path / "model/tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(bench_log() if log is None else log)
+    (folder / "header.spice").write_text(header)
+    return folder
+
+
+def test_refit_gives_known_access_at_each_mode(tmp_path):
+    run = model_curves.corner_curves(run_folder_of_model(tmp_path))
+    assert (run["corner"], run["supply"], run["temperature"]) == ("tt", 1.2, 27.0)
+    row = next(row for row in run["rows"] if row[0] == 1.2)
+    assert row[1] == pytest.approx(2.02, rel=1e-6)
+    assert row[2] == pytest.approx(2.32, rel=1e-6)
+    assert row[5] == pytest.approx(log10_sf(12), abs=1e-6)
+
+
+def test_refit_against_a_wrong_bench_figure_fails(tmp_path):
+    for name, value in (("access_fast_ns", 4.04), ("access_margin_ns", 2.02), ("write_fail_log10_v1p20", -3.0)):
+        with pytest.raises(SystemExit):
+            model_curves.corner_curves(run_folder_of_model(tmp_path / name, bench_log(**{name: value})))
+
+
+def test_missing_block_figure_fails(tmp_path):
+    log = "".join(line + "\n" for line in bench_log().splitlines() if not line.startswith("block_skew_v1p32"))
+    with pytest.raises(SystemExit):
+        model_curves.corner_curves(run_folder_of_model(tmp_path, log))
+
+
+def test_garbled_log_line_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        model_curves.corner_curves(run_folder_of_model(tmp_path, bench_log() + "model bench: error\n"))
+
+
+def test_header_without_supply_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        model_curves.corner_curves(run_folder_of_model(tmp_path, header="* tt\n.temp 27\n"))
+
+
+def test_record_names_its_command_and_folders(tmp_path):
+    run = model_curves.corner_curves(run_folder_of_model(tmp_path))
+    text = model_curves.record([run], "python3 runs/model_curves.py FOLDER")
+    assert "  python3 runs/model_curves.py FOLDER" in text
+    assert str(run["folder"]) in text
+    record = tmp_path / "record.txt"
+    record.write_text(text)
+    access = plots.model_access(plots.read_model(record))
+    assert dict(access[0])[1.2] == pytest.approx(2.02, abs=1e-4)

@@ -89,7 +89,7 @@ The benches also print the figures that the design review asks for. The ones bel
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ now counted), the CI cost (778 core-minutes against 200, of which the six checkerboard runs take 563 at 85 to 104 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and the parts of the next step: the Python model, the two planted circuit faults, the pattern target, the datasheet and the control's all-one power-up.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ now counted), the CI cost (778 core-minutes against 200, of which the six checkerboard runs take 563 at 85 to 104 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and the parts of the next step: the Python model, the two planted circuit faults, the pattern target and the control's all-one power-up.
 
 ## 3. Building and testing
 
