@@ -76,8 +76,11 @@ xwrite_delay2  write_delay1 write_delay2 VDD VSS delay_stage
 xwrite_delay3  write_delay2 write_delay3 VDD VSS delay_stage
 xwrite_delay4  write_delay3 write_fast VDD VSS delay_stage
 
-* Margin write pulse
-xwrite_extra1  write_fast write_extra1 VDD VSS delay_stage
+* Margin write pulse, gated by the mode so that its four stages stay still
+* in fast writes
+xextra_gate    write_fast mode_int     extra_gateb VDD VSS nand2
+xextra_go      extra_gateb extra_go    VDD VSS inverter
+xwrite_extra1  extra_go   write_extra1 VDD VSS delay_stage
 xwrite_extra2  write_extra1 write_extra2 VDD VSS delay_stage
 xwrite_extra3  write_extra2 write_extra3 VDD VSS delay_stage
 xwrite_extra4  write_extra3 write_late VDD VSS delay_stage
