@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists layout picture cosim gates stimulus logic reset test check clean
+.PHONY: FORCE all netlists layout picture cosim gates stimulus logic reset patterns test check clean
 
 all: netlists layout cosim gates stimulus
 
@@ -101,6 +101,44 @@ reset: $(BUILD)/logic/veecap_ctrl_reset_tb
 $(BUILD)/logic/%: tb/%.sv rtl/veecap_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ rtl/veecap_ctrl.sv $<
+
+# ------------------------------------------------------------------------------
+#  Inverse and walking patterns
+# ------------------------------------------------------------------------------
+
+# The pattern benches have no sign-off row, so they are run here at tt, one
+# core each (make -j2 patterns runs both at once), and recorded in runs/.
+# The record keeps every bench's output and exit status, failures too, and
+# the target fails unless each bench exits 0 and prints errors = 0.
+PATTERN_BENCHES := inverse walking
+PATTERN_RECORD  := runs/patterns_tt.txt
+
+patterns: $(addprefix $(BUILD)/patterns/,$(addsuffix .txt,$(PATTERN_BENCHES)))
+	@{ echo "Inverse and walking patterns, whole macro, tt (tt, 1.2 V, 27 C), fast mode"; \
+	   echo; \
+	   echo "Made by make -j2 patterns on commit $$(git rev-parse --short HEAD)"; \
+	   echo; \
+	   cat $^; } > $(PATTERN_RECORD)
+	@cat $(PATTERN_RECORD)
+	@for bench in $(PATTERN_BENCHES); do \
+	    grep -q '^exit status 0,' $(BUILD)/patterns/$$bench.txt || exit 1; \
+	    grep -Eq '^ *errors *= *0$$' $(BUILD)/patterns/$$bench.txt || exit 1; \
+	done
+
+# Each bench has its own output folder, since signoff sim empties it first
+$(BUILD)/patterns/%.txt: FORCE all
+	@mkdir -p $(@D)
+	@command="signoff sim signoff/veecap.toml $* --corner tt -j 1 --out $(BUILD)/patterns/$*"; \
+	start=$$(date +%s); \
+	$$command > $(@D)/$*.log 2>&1; status=$$?; \
+	{ echo "Bench $*"; \
+	  echo "  $$command"; \
+	  echo "exit status $$status, $$(( $$(date +%s) - start )) s of wall time on one core"; \
+	  echo; \
+	  cat $(@D)/$*.log; \
+	  echo; } > $@
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

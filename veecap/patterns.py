@@ -73,6 +73,54 @@ def checkerboard():
     return [idle()] + [write(addr, checker_data(addr)) for addr in range(WORDS)] + [read(addr) for addr in range(WORDS)]
 
 
+# Data code of the inverse pattern: each address bit flips its own set of
+# data bits, so words that differ in any one or two address bits differ in data
+ADDRESS_CODE = (0x1, 0x2, 0x4, 0x8, 0x3, 0xC)
+
+
+def address_code(addr):
+    data = 0
+    for bit, column in enumerate(ADDRESS_CODE):
+        if addr >> bit & 1:
+            data ^= column
+    return data
+
+
+def inverse_data(addr):
+    return address_code(addr) ^ 0xF
+
+
+def inverse():
+    """The complement of the coded background, written to every word and read back."""
+    return [idle()] + [write(addr, inverse_data(addr)) for addr in range(WORDS)] + [read(addr) for addr in range(WORDS)]
+
+
+def coded_background():
+    return {addr: address_code(addr) for addr in range(WORDS)}
+
+
+def walking_words():
+    """Walking one and walking zero addresses, each with a data word of its own.
+
+    Address 1 << bit holds bit + 1 and its complement address the complement,
+    so any two of these fourteen words that alias read back wrong data."""
+    words = {0x00: 0x0, 0x3F: 0xF}
+    for bit in range(6):
+        words[1 << bit] = bit + 1
+        words[0x3F ^ 1 << bit] = 0xF ^ (bit + 1)
+    return words
+
+
+def walking():
+    words = walking_words()
+    return [idle()] + [write(addr, data) for addr, data in words.items()] + [read(addr) for addr in words]
+
+
+def walking_background():
+    """Every tested word starts as the complement of the word written to it."""
+    return {addr: data ^ 0xF for addr, data in walking_words().items()}
+
+
 def power_up():
     """A fixed scatter of cell states for the supply ramp.
 
@@ -108,6 +156,8 @@ def energy():
 SEQUENCES = {
     "invariants":   (invariants,       power_up),
     "checkerboard": (checkerboard,     inverse_checkerboard),
+    "inverse":      (inverse,          coded_background),
+    "walking":      (walking,          walking_background),
     "access":       (access,           dict),
     "write":        (write_opposite,   dict),
     "energy":       (energy,           dict),
