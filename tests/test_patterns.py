@@ -65,3 +65,32 @@ def test_invariants_change_mode_between_cycles():
     flips = [cycle.flip for cycle in cycles]
     assert any(flips) and not all(flips)
     assert any(cycle.flip and cycle.op == "write" for cycle in cycles)
+
+
+def test_inverse_flips_every_cell_of_every_word():
+    start = ic_levels(patterns.start_state(patterns.coded_background()))
+    final = ic_levels(patterns.start_state({addr: patterns.inverse_data(addr) for addr in range(64)}))
+    assert all(start[name] != final[name] for name in start)
+    cycles = patterns.inverse()
+    assert len(cycles) == 129
+    assert sorted(cycle.addr for cycle in cycles if cycle.op == "write") == list(range(64))
+    assert sorted(cycle.addr for cycle in cycles if cycle.op == "read") == list(range(64))
+
+
+def test_inverse_data_tells_apart_words_one_or_two_address_bits_apart():
+    for addr in range(64):
+        for first in range(6):
+            for second in range(6):
+                other = addr ^ 1 << first ^ 1 << second
+                if other != addr:
+                    assert patterns.inverse_data(addr) != patterns.inverse_data(other)
+
+
+def test_walking_gives_each_address_bit_its_own_word():
+    words = patterns.walking_words()
+    assert len(words) == 14 and len(set(words.values())) == 14
+    for bit in range(6):
+        assert 1 << bit in words and 0x3F ^ 1 << bit in words
+    cycles = patterns.walking()
+    assert len(cycles) == 29
+    assert patterns.expected(cycles)[-14:] == list(words.values())

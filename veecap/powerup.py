@@ -1,0 +1,49 @@
+# ==============================================================================
+#  powerup.py   post script of the all-one power-up bench
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+from . import function, patterns, waves
+
+NETLIST = Path("build/gates/veecap_ctrl.spice")
+DECK    = Path("benches/powerup_ones.sp")
+
+
+def flops(netlist):
+    """Instance names of the routed control's flops, as ngspice spells them."""
+    return [line.split()[0].lower() for line in netlist.read_text().split("\n") if line.endswith(" sg13g2_dfrbpq_1")]
+
+
+def held(deck):
+    return set(re.findall(r"^shold_\S+\s+xdut\.xctrl\.(\S+)\.net5 VDD", deck.read_text(), re.M))
+
+
+def ones_at_start(table, count):
+    """Flops whose Q is within 10% of the supply just before the first CE edge."""
+    _, tstart = function.timing(table)
+    moment = tstart - 0.5e-9
+    rail = waves.at(table["time"], function.vector(table, "vdd"), moment)
+    return sum(function.level(waves.at(table["time"], function.vector(table, f"flop{k}"), moment), rail) == 1
+               for k in range(count))
+
+
+def measure(folder):
+    names = flops(NETLIST)
+    if not names:
+        raise waves.WaveError(f"no flops found in {NETLIST}")
+    missing = set(names) - held(DECK)
+    if missing:
+        raise waves.WaveError(f"{DECK} does not hold {', '.join(sorted(missing))}")
+    table = waves.read(folder / "powerup_ones.txt")
+    ones = ones_at_start(table, len(names))
+    if ones != len(names):
+        raise waves.WaveError(f"only {ones} of {len(names)} flops are at one before the first CE edge")
+    cycles = patterns.invariants()
+    figures = {"flops": len(names), "flops_one_at_start": ones}
+    return figures | function.measure(table, cycles, patterns.expected(cycles))
+
+
+if __name__ == "__main__":
+    waves.main(measure)
