@@ -116,7 +116,7 @@ PATTERN_RECORD  := runs/patterns_tt.txt
 patterns: $(addprefix $(BUILD)/patterns/,$(addsuffix .txt,$(PATTERN_BENCHES)))
 	@{ echo "Inverse and walking patterns, whole macro, tt (tt, 1.2 V, 27 C), fast mode"; \
 	   echo; \
-	   echo "Made by make -j2 patterns on commit $$(git rev-parse --short HEAD)"; \
+	   echo "Made by make -j2 patterns"; \
 	   echo; \
 	   cat $^; } > $(PATTERN_RECORD)
 	@cat $(PATTERN_RECORD)
@@ -129,9 +129,9 @@ patterns: $(addprefix $(BUILD)/patterns/,$(addsuffix .txt,$(PATTERN_BENCHES)))
 $(BUILD)/patterns/%.txt: FORCE all
 	@mkdir -p $(@D)
 	@command="signoff sim signoff/veecap.toml $* --corner tt -j 1 --out $(BUILD)/patterns/$*"; \
-	start=$$(date +%s); \
+	commit=$$(git rev-parse --short HEAD); start=$$(date +%s); \
 	$$command > $(@D)/$*.log 2>&1; status=$$?; \
-	{ echo "Bench $*"; \
+	{ echo "Bench $*, on commit $$commit"; \
 	  echo "  $$command"; \
 	  echo "exit status $$status, $$(( $$(date +%s) - start )) s of wall time on one core"; \
 	  echo; \
