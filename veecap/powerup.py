@@ -17,7 +17,7 @@ def flops(netlist):
 
 
 def held(deck):
-    return set(re.findall(r"^shold_\S+\s+xdut\.xctrl\.(\S+)\.net5 VDD", deck.read_text(), re.M))
+    return set(re.findall(r"^shold_\S+\s+xdut\.xctrl\.(\S+)\.net5\s+VDD", deck.read_text(), re.M))
 
 
 def ones_at_start(table, count):
@@ -27,6 +27,16 @@ def ones_at_start(table, count):
     rail = waves.at(table["time"], function.vector(table, "vdd"), moment)
     return sum(function.level(waves.at(table["time"], function.vector(table, f"flop{k}"), moment), rail) == 1
                for k in range(count))
+
+
+def ramp_errors(table, lowest=0.3):
+    """Wordlines and write enable above half the supply before the first CE edge,
+    from a supply of lowest volts on. A held flop must not start an access."""
+    _, tstart = function.timing(table)
+    supply = function.vector(table, "vdd")
+    ramp = (table["time"] < tstart) & (supply >= lowest)
+    nets = [f"wl{row}" for row in range(function.ROWS)] + ["wen"]
+    return sum(int(function.intervals(ramp & (function.vector(table, net) > 0.5 * supply))) for net in nets)
 
 
 def measure(folder):
@@ -41,7 +51,7 @@ def measure(folder):
     if ones != len(names):
         raise waves.WaveError(f"only {ones} of {len(names)} flops are at one before the first CE edge")
     cycles = patterns.invariants()
-    figures = {"flops": len(names), "flops_one_at_start": ones}
+    figures = {"flops": len(names), "flops_one_at_start": ones, "ramp_errors": ramp_errors(table)}
     return figures | function.measure(table, cycles, patterns.expected(cycles))
 
 
