@@ -99,6 +99,8 @@ make check
 
 It runs the pytest suite, then `signoff run signoff/array.toml` (DRC, LVS, extraction and the read current of the drawn array) and `signoff run signoff/veecap.toml` (every row of the specification), and prints `signoff/pending`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `bash .ci/run` installs the packages and runs the same command.
 
+The inverse and walking patterns and the all-one power-up of the routed control are benches with no row, so `signoff run` leaves them out. `make -j2 patterns` runs the two pattern benches at tt, one core each, and records them in runs/patterns_tt.txt. The power-up run is recorded in runs/powerup_ones.txt.
+
 The folders of the project are listed below.
 
 | Path | Contents |
