@@ -109,7 +109,7 @@ $(BUILD)/logic/%: tb/%.sv rtl/veecap_ctrl.sv
 # The pattern benches have no sign-off row, so they are run here at tt, one
 # core each (make -j2 patterns runs both at once), and recorded in runs/.
 # The record keeps every bench's output and exit status, failures too, and
-# the target fails unless each bench exits 0 and prints errors = 0.
+# the target fails unless each bench exits 0 and prints errors=0.
 PATTERN_BENCHES := inverse walking
 PATTERN_RECORD  := runs/patterns_tt.txt
 
@@ -122,7 +122,7 @@ patterns: $(addprefix $(BUILD)/patterns/,$(addsuffix .txt,$(PATTERN_BENCHES)))
 	@cat $(PATTERN_RECORD)
 	@for bench in $(PATTERN_BENCHES); do \
 	    grep -q '^exit status 0,' $(BUILD)/patterns/$$bench.txt || exit 1; \
-	    grep -Eq '^ *errors *= *0$$' $(BUILD)/patterns/$$bench.txt || exit 1; \
+	    grep -Eq "^$$bench tt: errors=0," $(BUILD)/patterns/$$bench.txt || exit 1; \
 	done
 
 # Each bench has its own output folder, since signoff sim empties it first

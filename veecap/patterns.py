@@ -73,8 +73,8 @@ def checkerboard():
     return [idle()] + [write(addr, checker_data(addr)) for addr in range(WORDS)] + [read(addr) for addr in range(WORDS)]
 
 
-# Data code of the inverse pattern: each address bit flips its own set of
-# data bits, so words that differ in any one or two address bits differ in data
+# Each address bit flips its own set of data bits in the inverse pattern, so
+# words one or two address bits apart hold different data
 ADDRESS_CODE = (0x1, 0x2, 0x4, 0x8, 0x3, 0xC)
 
 
