@@ -246,3 +246,27 @@ write_flip_mismatch row was set from the sf_cold write wordline, and the
 flip at ss_cold reaches 1616 ps. The write wordline is longer there, and the
 write bench meets its row with 1522 ps of margin. Listed in signoff/pending.
 
+
+10. Model and pattern records
+-----------------------------
+
+**Failure probabilities floored and a split above the supply.** The first
+model bench printed every failure probability as 1e-308, because the Gaussian
+tails underflowed, and a margin split of 1039 mV at 1.2 V, because the linear
+bitline fall was not bounded. The model now works in log10 of each tail, and
+the split is capped at the supply (runs/model_bench_tt.txt).
+
+**Model bench on two cores.** The first model bench ran the whole-macro
+access deck beside its block decks, so one sign-off worker took two cores.
+The decks now run one after another.
+
+**Integration settings that read the access long.** Trapezoidal integration
+with KLU halved the whole-macro cost but read the ss_hot access 7% long
+against a tight reference and stopped the margin-mode access run at ss_hot
+with "timestep too small" (runs/integration_reference.txt). The options stay
+at gear and Sparse 1.3, which read the access 2.8% long.
+
+**Pattern target check.** The first ``make patterns`` exited 1 after both
+benches had passed, because its check looked for one figure a line while
+``signoff sim`` prints a run's figures on one line. The check now matches
+that line (runs/patterns_tt.txt).
