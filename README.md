@@ -36,7 +36,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit b52b7ea (2026-12-22), whose design is that of this commit; the commits after it change records, documents and the checkerboard's time-out (150 to 210 minutes) only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, open only on the read energy and the model, both listed in `signoff/pending`. It took 2 hours 2 minutes on 8 cores (778 core-minutes) and is kept whole in runs/ci_run.log, with its cost in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge runs on the extracted bit cell. The access, write and energy benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
+The figures below come from `bash .ci/run` on a clean clone of commit cd51b57 (2026-12-22), whose design is that of this commit; the commits after it change records and documents only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with 26 of its 27 rows met and open only on the read energy, listed in `signoff/pending`; the four planted faults were caught. It took 2 hours 16 minutes on 8 cores (792 core-minutes) and is kept whole in runs/ci_run.log, with its cost by bench in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
@@ -45,15 +45,15 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Invariants, both modes | 0 errors | 0 | every corner, 10 runs | extracted array | met |
 | Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner | extracted array | met |
 | Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | extracted array | met |
-| Read access, fast | 4 ns | 3.278 ns | ss_hot | extracted array | met |
+| Read access, fast | 4 ns | 3.284 ns | ss_hot | extracted array | met |
 | Read access, margin | 8 ns | 4.121 ns | ss_hot | extracted array | met |
 | Bitline split, fast | 100 mV | 251.4 mV | sf_cold | extracted array | met |
 | Bitline split, margin | 200 mV | 766.2 mV | sf_cold | extracted array | met |
-| Write margin, fast, 1.08 V, -40 C | 0 ps | 789.7 ps | ff_cold | extracted array | met |
+| Write margin, fast, 1.08 V, -40 C | 0 ps | 805.1 ps | ff_cold | extracted array | met |
 | Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
 | Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
-| Read energy, fast, tt | 2 pJ | 3.219 pJ | tt | extracted array | open |
-| Model against transistors | 15% | none | | model (not built) | open |
+| Read energy, fast, tt | 2 pJ | 3.217 pJ | tt | extracted array | open |
+| Model against transistors, fast access | 15% | 3.99% | ss_hot (2.04 to 3.99% over the five corners) | model against extracted array | met |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | Setup slack, slow and fast, 5% derate | 0 ns | 0.461 ns | | routed control, OpenROAD | met |
@@ -67,29 +67,30 @@ The project's own rows, from the same run, are given below.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Read current of one cell, drawn array | 15 uA or more | 37.21 uA | ss_hot | extracted array |
-| DONE low before the next CE edge, both modes | 1 ns or more | 1.718 ns | ss_hot, fast | extracted array |
-| DONE low before the next CE edge, longest write | 1 ns or more | 1.662 ns | ss_hot at 1.08 V, -40 C | extracted array |
+| DONE low before the next CE edge, both modes | 1 ns or more | 1.707 ns | ss_hot, fast | extracted array |
+| DONE low before the next CE edge, longest write | 1 ns or more | 1.681 ns | ss_hot at 1.08 V, -40 C | extracted array |
 | Sense amplifier offset, 20 samples | within 100 mV | -28.11 mV | ss_hot | schematic |
 | Sense amplifier offset sigma, 20 samples | 15 mV or less | 11.25 mV | ss_hot | schematic |
 | Write flip of a cell, 10 samples | 1500 ps or less | 1379.9 ps | sf_cold | schematic |
 | START after address and data | 0 ns or more | 0.014 ns | | routed control, OpenROAD |
+| Sense offset, mean and six sigma | 100 mV or less | 61.8 mV | tt | model from schematic sense amplifiers |
 
 The benches also print the figures that the design review asks for. The ones below come from the same run.
 
 | Figure | Value | Where |
 |---|---|---|
-| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.210, 0.971, 0.394, 0.704 ns | ss_hot, fast |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.223, 0.962, 0.394, 0.704 ns | ss_hot, fast |
 | Same stages, budget of the plan at ss_hot | 1.2, 0.9, 0.4, 0.75 ns | |
 | Wordline to replica wordline skew | -5.2 to -0.9 ps | every corner |
-| DONE's return after CE | 3.22 to 10.24 ns | ff_cold fast to ss_hot margin |
-| Bitline swing at the read wordline fall | 303.9 mV | tt |
-| Write wordline pulse, fast, 1.08 V, -40 C | 1613 to 3084 ps | ff_cold to ss_hot |
+| DONE's return after CE | 3.23 to 10.35 ns | ff_cold fast to ss_hot margin |
+| Bitline swing at the read wordline fall | 305.1 mV | tt |
+| Write wordline pulse, fast, 1.08 V, -40 C | 1628 to 3103 ps | ff_cold to ss_hot |
 | Write flip, wordline 50% to both nodes within 10% | 823 to 1561 ps | ff_cold to ss_hot at -40 C |
-| Precharge on after write driver off | 672 ps or more | ff_cold, -40 C, 1.08 V |
+| Precharge on after write driver off | 671 ps or more | ff_cold, -40 C, 1.08 V |
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ now counted), the CI cost (778 core-minutes against 200, of which the six checkerboard runs take 563 at 85 to 104 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and the parts of the next step: the Python model, the two planted circuit faults, the pattern target and the control's all-one power-up.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (792 core-minutes against 200, of which the six checkerboard runs take 530 at 79 to 108 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, and the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
