@@ -136,11 +136,11 @@ taken from the CI run of section 9.
      - Where
    * - 0, fast
      - 10 ns
-     - 8.338 ns, write; 8.282 ns, read
+     - 8.319 ns, write; 8.293 ns, read
      - ss at 1.08 V and -40 C (write); ss_hot (read)
    * - 1, margin
      - 16 ns
-     - 10.243 ns, read
+     - 10.350 ns, read
      - ss_hot
 
 The return of DONE after a write in margin mode was not measured. Margin mode
@@ -171,35 +171,35 @@ control in transistors.
      - Split, margin (mV)
      - DONE return, fast / margin (ns)
    * - tt
-     - 2.058
-     - 2.547
-     - 307.6
-     - 873.7
-     - 4.988 / 6.094
+     - 2.060
+     - 2.541
+     - 307.8
+     - 870.4
+     - 4.998 / 6.132
    * - ss_hot
-     - 3.278
+     - 3.284
      - 4.121
-     - 256.0
+     - 255.8
      - 769.0
-     - 8.282 / 10.243
+     - 8.293 / 10.350
    * - ff_cold
      - 1.343
      - 1.656
      - 342.1
      - 950.1
-     - 3.215 / 3.878
+     - 3.229 / 3.907
    * - sf_cold
      - 2.575
      - 3.230
      - 251.4
-     - 766.2
-     - 6.482 / 7.983
+     - 766.3
+     - 6.487 / 8.028
    * - fs_hot
      - 2.613
      - 3.184
      - 289.0
      - 779.4
-     - 6.196 / 7.463
+     - 6.210 / 7.486
    * - Limit
      - 4
      - 8
@@ -222,14 +222,14 @@ margin mode value is given in the last column.
      - SAE to Q (ns)
      - Wordline to SAE, margin (ns)
    * - tt
-     - 0.773
-     - 0.614
-     - 0.243
+     - 0.776
+     - 0.613
+     - 0.242
      - 0.429
-     - 0.731
+     - 0.726
    * - ss_hot
-     - 1.210
-     - 0.971
+     - 1.223
+     - 0.962
      - 0.394
      - 0.704
      - 1.231
@@ -252,12 +252,14 @@ margin mode value is given in the last column.
      - 0.553
      - 0.881
 
-The replica wordline reaches 50% between 0.91 and 5.22 ps before the read
+The replica wordline reaches 50% between 0.91 and 5.24 ps before the read
 wordline at every corner in both modes.
 
 Read access at tt against the supply is plotted below from the transistor
 runs of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
-control). At 1.2 V both modes repeat the CI run's figures. The lines are the
+control). These runs came before the margin write delay line was gated by
+the mode, and at 1.2 V they are within 0.3% of the CI run's access in both
+modes. The lines are the
 model's access in each mode, refitted from the model bench run at tt
 (runs/model_curves.txt), and section 7 compares the two.
 
@@ -310,39 +312,39 @@ on the extracted array (CI run).
      - Wordline pulse (ps)
      - DONE return (ns)
    * - tt
-     - 1115.3
-     - 1118.4
-     - 2233.7
-     - 6.296
+     - 1100.5
+     - 1120.6
+     - 2221.1
+     - 6.270
    * - ss (wcs)
-     - 1522.5
-     - 1561.3
-     - 3083.8
-     - 8.338
+     - 1542.1
+     - 1561.2
+     - 3103.3
+     - 8.319
    * - ff (bcs)
-     - 789.7
-     - 823.1
-     - 1612.8
-     - 4.806
+     - 805.1
+     - 823.2
+     - 1628.2
+     - 4.802
    * - sf (wcs)
-     - 1079.8
-     - 1330.2
-     - 2410.0
-     - 6.463
+     - 1098.8
+     - 1329.7
+     - 2428.5
+     - 6.478
    * - fs (bcs)
-     - 1050.7
-     - 996.6
-     - 2047.3
-     - 6.176
+     - 1042.2
+     - 993.9
+     - 2036.0
+     - 6.184
    * - Limit
      - 0 or more
      -
      -
      - cycle less 1 ns
 
-In the same runs the precharge returns at least 672 ps after the write drivers
+In the same runs the precharge returns at least 671 ps after the write drivers
 release (ff). At their own corners the checkerboard runs give a write wordline
-of 1.11 ns (ff_cold) to 3.09 ns (ss_hot) in fast mode, and 2.84 ns at tt in
+of 1.11 ns (ff_cold) to 3.11 ns (ss_hot) in fast mode, and 2.84 ns at tt in
 margin mode.
 
 5. Characteristics across the corners
@@ -394,9 +396,7 @@ temperature say so.
 
 The rows of the specification stand as follows in the CI run. The source
 column uses the terms of section 9. The worst value is the worst over every
-corner that the row names, and section 5.3 gives each corner. The model's
-row is the exception, since the CI run came before the model. Its figure
-comes from the model bench run of section 9 at tt and ss_hot alone.
+corner that the row names, and sections 5.3 and 7.3 give each corner.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +428,7 @@ comes from the model bench run of section 9 at tt and ss_hot alone.
      - met
    * - Read access, fast
      - 4 ns
-     - 3.278 ns
+     - 3.284 ns
      - ss_hot
      - extracted array
      - met
@@ -446,13 +446,13 @@ comes from the model bench run of section 9 at tt and ss_hot alone.
      - met
    * - Bitline split, margin
      - 200 mV
-     - 766.2 mV
+     - 766.3 mV
      - sf_cold
      - extracted array
      - met
    * - Write margin, fast, 1.08 V, -40 C
      - 0 ps
-     - 789.7 ps
+     - 805.1 ps
      - ff (bcs)
      - extracted array
      - met
@@ -470,16 +470,16 @@ comes from the model bench run of section 9 at tt and ss_hot alone.
      - met
    * - Read energy, fast
      - 2 pJ
-     - 3.219 pJ
+     - 3.217 pJ
      - tt
      - extracted array
      - missed
    * - Model access against transistors, fast
      - 15%
-     - 3.82%
+     - 3.99%
      - ss_hot
      - model
-     - met at tt and ss_hot
+     - met
    * - Standby leakage, 1.32 V, 125 C (stretch)
      - 5 uA
      - 2.386 uA
@@ -581,9 +581,9 @@ node holding 0 beside them.
 5.5 Energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The read energy in fast mode at tt is 3.219 pJ from the supply charge of one
+The read energy in fast mode at tt is 3.217 pJ from the supply charge of one
 read cycle, CE edge to CE edge, against the 2 pJ limit of the specification.
-The bitline swing of the selected row at the read wordline's fall is 303.9 mV
+The bitline swing of the selected row at the read wordline's fall is 305.1 mV
 there. The same read is split by block below (runs/energy_blocks_tt.txt, a
 rerun of the energy bench with one supply a block).
 
@@ -609,9 +609,10 @@ rerun of the energy bench with one supply a block).
      - 3.213
 
 The array draws its energy through the precharge, so it shows none of its own.
-The rerun's total is 3.213 pJ against the bench's 3.219 pJ. The standby
-leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of which the
-cells take 1.914 uA and the bitlines 0.472 uA.
+The rerun's total is 3.213 pJ against the 3.219 pJ that the energy bench
+gave on the same design, before the margin write delay line was gated. The
+standby leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of
+which the cells take 1.914 uA and the bitlines 0.472 uA.
 
 5.6 Mismatch of the periphery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -644,10 +645,15 @@ extracted bit cell and the schematic column periphery.
      - ss_hot
      - 37.21 uA
      - 15 uA or more
+   * - Sense amplifier offset, mean and six sigma, model
+     - tt
+     - 61.81 mV
+     - 100 mV or less
 
 The read current of one cell into a held bitline comes from the sign-off of
 the drawn array (signoff/array.toml) in the same CI run. It is 70.59 uA at tt
-and 117.76 uA at ff_cold.
+and 117.76 uA at ff_cold. The model's offset comes from the 20 sense
+amplifiers of the model bench at the corner's supply.
 
 6. Crossings of the ranges
 --------------------------
@@ -697,8 +703,8 @@ is met there. Two bounds of the project are missed, and both stand in
 signoff/pending. The sense amplifier offset sigma is 16.63 mV at ff_hot_low
 against 15 mV, with every sample within 100 mV. The write flip of a cell is
 1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps, while the
-write bench still gives 1522 ps of write margin at ss, 1.08 V and -40 C, and
-1375 ps at ss_cap_bcs with 125 C.
+write bench still gives 1542 ps of write margin at ss, 1.08 V and -40 C in
+the CI run, and 1375 ps at ss_cap_bcs with 125 C in the crossing run.
 
 7. Model
 --------
@@ -832,9 +838,52 @@ stages are measured on the bench's own access run.
 The model's access is 3.23% shorter than the transistors' at tt and 3.82%
 shorter at ss_hot, against the 15% that the specification allows at each
 corner. Most of the difference is in the wordline to SAE stage (45 of 66 ps
-at tt, 80 of 125 ps at ss_hot). The sign-off also runs the model bench at
-ff_cold, sf_cold and fs_hot. Those runs are not recorded here, because the CI
-run of section 9 came before the model.
+at tt, 80 of 125 ps at ss_hot).
+
+The sign-off runs the model bench at all five corners, and the CI run of
+section 9 gave the access figures below. The transistor access comes from
+the bench's own access run and equals that of the access bench at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Access, transistors (ns)
+     - Access, model (ns)
+     - Model error
+     - Split, transistors / model (mV)
+   * - tt
+     - 2.060
+     - 1.992
+     - -3.31%
+     - 307.8 / 305.9
+   * - ss_hot
+     - 3.284
+     - 3.153
+     - -3.99%
+     - 255.8 / 264.3
+   * - ff_cold
+     - 1.343
+     - 1.316
+     - -2.04%
+     - 342.1 / 327.3
+   * - sf_cold
+     - 2.575
+     - 2.494
+     - -3.17%
+     - 251.4 / 241.9
+   * - fs_hot
+     - 2.613
+     - 2.511
+     - -3.92%
+     - 289.0 / 302.3
+
+The model is shorter than the transistors at every corner, by 3.99% at worst
+(ss_hot). At tt and ss_hot the transistor access of the CI run is 0.1% and
+0.2% longer than in runs/model_bench_tt.txt, whose design came before the
+margin write delay line was gated, and the model's access is the same.
 
 Against supply at tt, the model's curve (runs/model_curves.txt) and the
 transistor points of runs/access_vdd_tt.txt compare as follows. Both are
@@ -913,20 +962,82 @@ At low supply the SNM sets the read figure in both modes. In fast mode the
 split against the offset takes over above about 1.24 V at tt and 1.18 V at
 ss_hot, where the SNM has grown and the offset sigma rises faster than the
 split. The write figure rises with supply, because the fast write pulse
-shortens faster than the cell's flip. The worst figure over the range is
--23.4, a write at ss_hot and 1.32 V.
+shortens faster than the cell's flip. Of these two corners, the worst figure
+over the range is -23.4, a write at ss_hot and 1.32 V.
+
+The model bench of the CI run gives the failure figures at 1.08, 1.2 and
+1.32 V at all five corners. The worst of the three supplies at each corner
+is given below, as log10, with the supply where it falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Read, fast
+     - Read, margin
+     - Write
+   * - tt
+     - -150.4 (1.08 V)
+     - -150.4 (1.08 V)
+     - -47.7 (1.32 V)
+   * - ss_hot
+     - -136.9 (1.08 V)
+     - -136.9 (1.08 V)
+     - -23.9 (1.32 V)
+   * - ff_cold
+     - -158.1 (1.08 V)
+     - -158.1 (1.08 V)
+     - -122.7 (1.08 V)
+   * - sf_cold
+     - -184.5 (1.08 V)
+     - -184.5 (1.08 V)
+     - -35.1 (1.08 V)
+   * - fs_hot
+     - -93.8 (1.32 V)
+     - -96.3 (1.08 V)
+     - -17.8 (1.32 V)
+
+The worst figure of all is -17.8, a write at fs_hot and 1.32 V, where the fast
+write pulse of 1525 ps lies 8.7 sigma above the mean cell flip of 957 ps
+(sigma 65 ps). The fast read figure is also lowest at fs_hot and 1.32 V, where
+the offset sigma reaches 17.2 mV. The read figures at tt and ss_hot equal
+those of the table above. The write figures there are 0.5 to 1.7 lower,
+because the fast write pulse of the CI run is 10 ps (tt) and 17 ps (ss_hot)
+longer at the corner's supply.
 
 Each figure is a Gaussian tail fitted to 10 to 50 samples. Far beyond the
 reach of those samples it states the margin in sigma, not a measured failure
 rate.
 
-8. Not measured
----------------
+8. Runs outside the sign-off and figures not measured
+-----------------------------------------------------
+
+Beyond the benches of the sign-off, two recorded runs at tt checked
+patterns and a power-up state that CI does not run. Both found no error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - What was checked
+     - Record
+   * - Inverse and walking patterns
+     - Every cell of all 64 words flipped by a write and read back (256
+       bits), and fourteen distinct walking words (56 bits), at tt in fast
+       mode
+     - runs/patterns_tt.txt
+   * - All-one power-up
+     - The invariants sequence with all 15 flops of the routed control
+       starting at one, at tt, in fast mode with some margin mode cycles.
+       No wordline or write enable rose during the supply ramp.
+     - runs/powerup_ones.txt
 
 The following figures are not given, because they have not been measured.
 
-* The model's figures at ff_cold, sf_cold and fs_hot, which the sign-off
-  computes but no recorded run holds, and the model at any crossing.
+* The model at any crossing.
+* The inverse and walking patterns in margin mode and at any corner but tt.
 * Setup and hold times of the inputs against CE, and cycles shorter than 10 ns
   in fast mode and 16 ns in margin mode.
 * The return of DONE after a write in margin mode, and the write margin in
@@ -936,8 +1047,9 @@ The following figures are not given, because they have not been measured.
   tt. Standby leakage at any point but ff, 1.32 V and 125 C and the crossings.
 * Any figure of the drawn periphery or control, since only the array is drawn.
   The area of the whole macro is not known for the same reason.
-* Power-up with the control starting from all ones, since its co-simulation
-  starts every flop at zero.
+* Power-up with the control starting from all ones at any corner but tt,
+  and from any state but all zeros (the co-simulation of the invariants and
+  checkerboard benches) and all ones.
 * Noise. No noise analysis was run, and the transient runs carry no device
   noise.
 
@@ -979,14 +1091,13 @@ holds the command that made it.
      - Command and design
      - Record
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit b52b7ea, on 8 cores. It
-       ended SIGNOFF PASS for the array and SIGNOFF OPEN for the macro, open
-       on the read energy and the model.
+     - ``bash .ci/run`` on a clean clone of commit cd51b57, on 8 cores
      - runs/ci_run.log, runs/ci_time.txt, and runs/ci_figures.txt for every
        figure by corner
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
-       1.32 V on commit 94ecec5, whose circuits are those of the CI run
+       1.32 V on commit 94ecec5, before the margin write delay line was
+       gated
      - runs/access_vdd_tt.txt, runs/qcrit_vdd.txt
    * - Crossings
      - ``signoff sim runs/crossings.toml`` at four crossings
@@ -999,6 +1110,14 @@ holds the command that made it.
        --out o_model`` on commit 74c2bc8, then ``runs/model_curves.py`` on
        its two run folders
      - runs/model_bench_tt.txt, runs/model_curves.txt
+   * - Patterns
+     - ``signoff sim`` of the inverse and walking benches at tt, through
+       ``make -j2 patterns`` started on commit 01039ed
+     - runs/patterns_tt.txt
+   * - All-one power-up
+     - ``signoff sim signoff/veecap.toml powerup_ones --corner tt -j 1`` on
+       commit b314b4f
+     - runs/powerup_ones.txt
 
 The plots are drawn by doc/plots.py (``make plots``) from the records of the
 supply sweeps and of the model's curves.
