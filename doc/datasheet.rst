@@ -344,7 +344,7 @@ on the extracted array (CI run).
 
 In the same runs the precharge returns at least 671 ps after the write drivers
 release (ff). At their own corners the checkerboard runs give a write wordline
-of 1.11 ns (ff_cold) to 3.11 ns (ss_hot) in fast mode, and 2.84 ns at tt in
+of 1.11 ns (ff_cold) to 3.11 ns (ss_hot) in fast mode, and 2.90 ns at tt in
 margin mode.
 
 5. Characteristics across the corners
