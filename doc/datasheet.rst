@@ -1091,9 +1091,13 @@ holds the command that made it.
      - Command and design
      - Record
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit cd51b57, on 8 cores
-     - runs/ci_run.log, runs/ci_time.txt, and runs/ci_figures.txt for every
-       figure by corner
+     - ``bash .ci/run`` on a clean clone of commit cd51b57, on 8 cores, in
+       2 h 16 min (792 core-minutes). It ended SIGNOFF PASS for the array
+       and SIGNOFF OPEN for the macro, open only on the read energy, and
+       the three planted faults of the macro were each caught.
+     - runs/ci_run.log, and runs/ci_figures.txt for every figure by corner.
+       runs/ci_time.txt gives the cost by bench of the earlier run of
+       commit b52b7ea.
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
        1.32 V on commit 94ecec5, before the margin write delay line was
