@@ -1014,7 +1014,8 @@ rate.
 -----------------------------------------------------
 
 Beyond the benches of the sign-off, two recorded runs at tt checked
-patterns and a power-up state that CI does not run. Both found no error.
+patterns and a power-up state that CI does not run. Both ran before the
+margin write delay line was gated, and both found no error.
 
 .. list-table::
    :header-rows: 1
