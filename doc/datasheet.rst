@@ -1096,9 +1096,8 @@ holds the command that made it.
        2 h 16 min (792 core-minutes). It ended SIGNOFF PASS for the array
        and SIGNOFF OPEN for the macro, open only on the read energy, and
        the three planted faults of the macro were each caught.
-     - runs/ci_run.log, and runs/ci_figures.txt for every figure by corner.
-       runs/ci_time.txt gives the cost by bench of the earlier run of
-       commit b52b7ea.
+     - runs/ci_run.log, runs/ci_figures.txt for every figure by corner,
+       and runs/ci_time.txt for the cost by bench.
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
        1.32 V on commit 94ecec5, before the margin write delay line was
