@@ -36,7 +36,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit cd51b57 (2026-12-22), whose design is that of this commit; the commits after it change records and documents only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with 26 of its 27 rows met and open only on the read energy, listed in `signoff/pending`; the four planted faults were caught. It took 2 hours 16 minutes on 8 cores (792 core-minutes) and is kept whole in runs/ci_run.log, with its cost by bench in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
+The figures below come from `bash .ci/run` on a clean clone of commit cd51b57 (2026-12-22), whose design is that of this commit; the commits after it change records, documents and the wording of `signoff/pending` only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with 26 of its 27 rows met and open only on the read energy, listed in `signoff/pending`; the four planted faults were caught. It took 2 hours 16 minutes on 8 cores (792 core-minutes) and is kept whole in runs/ci_run.log, with its cost by bench in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
