@@ -211,8 +211,11 @@ named here is committed under ``runs/`` with the command that made it.
      - The model's runs are budgeted with it; mismatch samples are drawn in
        one process a statistic, and the row that its planted fault aims at
        (model_sense_offset) is held at tt alone.
-     - model bench timed at tt, runs/model_bench_tt.txt; not yet timed
-       after a change of the extracted array, nor in a whole CI run.
+     - model bench timed at every corner, runs/model_bench_tt.txt, and in
+       the timed CI run of cd51b57 (runs/ci_time.txt: 56 core-minutes for
+       five corners, 10 to 12 a corner, over the plan's 5). The bench was
+       written after the array was drawn, so it has no timing before
+       extraction.
    * - 22
      - serious
      - A command bench's header loads no mismatch sections for a row
@@ -230,7 +233,8 @@ named here is committed under ``runs/`` with the command that made it.
        its netlist first, and stops if a project SPICE file that it includes
        defines a listed cell.
      - ``model.transistor_access_ns`` against the access bench's
-       ``access_ns`` at tt, mode 0, runs/model_bench_tt.txt.
+       ``access_ns`` at every corner, mode 0, runs/model_bench_tt.txt and
+       runs/ci_figures.txt (equal to the printed digits in the CI run).
    * - 24
      - serious
      - The read wordline fell 0.3 ns after SAE, leaving about 1 V of swing
