@@ -7,6 +7,14 @@
 * A short ramp from cells set by .ic, since only the invariants judge power-up
 .param tramp=10n tstart=20n tedge=100p
 
+* A functional bench: it judges stored and read data and the order of
+* events, not a time or a voltage, so it runs at reltol 2e-3 and a charge
+* tolerance of 3e-14 C, with about half the Newton iterations. Against the
+* sign-off's options its edges move by at most a few percent of their
+* pulses (runs/functional_tolerance.txt); the access, split and write rows
+* keep the sign-off's options.
+.option reltol=2e-3 chgtol=3e-14
+
 .include ../spice/veecap.spice
 .include harness.spice
 .include ../build/stimulus/checkerboard.sp
