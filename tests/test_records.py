@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,7 @@ def load(path):
 ci_figures = load(Path("runs/ci_figures.py"))
 model_curves = load(Path("runs/model_curves.py"))
 plots = load(Path("doc/plots.py"))
+model_bench_cost = load(Path("runs/model_bench_cost.py"))
 
 
 def run_folder(spec, bench, run, log, text):
@@ -270,3 +272,48 @@ def test_record_names_its_command_and_folders(tmp_path):
     record.write_text(text)
     access = plots.model_access(plots.read_model(record))
     assert dict(access[0])[1.2] == pytest.approx(2.02, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+#  runs/model_bench_cost.py
+# ------------------------------------------------------------------------------
+
+def model_run(folder, seconds=10.0, figures="access_ns = 2.0\nsplit_mv = 300\n"):
+    folder.mkdir(parents=True)
+    for k, deck in enumerate(model_bench_cost.DECKS):
+        start = 1000.0 + 100 * k
+        (folder / f"{deck}.sp").write_text("* deck\n")
+        (folder / f"{deck}.log").write_text("log\n")
+        os.utime(folder / f"{deck}.sp", (start, start))
+        os.utime(folder / f"{deck}.log", (start + seconds, start + seconds))
+    (folder / "command.log").write_text(figures)
+    return folder
+
+
+def test_deck_cost_runs_from_deck_to_log(tmp_path):
+    cost = model_bench_cost.deck_seconds(model_run(tmp_path / "run", seconds=12.5))
+    assert list(cost) == list(model_bench_cost.DECKS)
+    assert all(value == pytest.approx(12.5) for value in cost.values())
+
+
+def test_deck_without_log_fails(tmp_path):
+    run = model_run(tmp_path / "run")
+    (run / "offset.log").unlink()
+    with pytest.raises(SystemExit):
+        model_bench_cost.deck_seconds(run)
+
+
+def test_runs_with_different_figures_fail(tmp_path):
+    before = model_run(tmp_path / "before")
+    after = model_run(tmp_path / "after", figures="access_ns = 2.1\n")
+    with pytest.raises(SystemExit):
+        model_bench_cost.main(before, after)
+
+
+def test_figure_change_is_printed_in_percent(tmp_path, capsys):
+    before = model_run(tmp_path / "before", seconds=20.0)
+    after = model_run(tmp_path / "after", seconds=5.0, figures="access_ns = 2.1\nsplit_mv = 300\n")
+    model_bench_cost.main(before, after)
+    lines = capsys.readouterr().out.splitlines()
+    assert next(line for line in lines if "all decks" in line).split()[-2:] == ["180.0", "45.0"]
+    assert next(line for line in lines if "access_ns" in line).split()[-1] == "5.000"

@@ -325,8 +325,10 @@ def control_deck(prologue_text, period=5e-9, edge=100e-12):
         lines.append(f"Xwire_{net.lower()} {net} 0 cparasitic C={load}f")
 
     # The sources are altered in place, since a reset reloads the routed
-    # control, and each run stops once START is up in the read
-    saves = "save v(CE) v(START)"
+    # control, and each run stops once START is up in the read. A condition
+    # on time would fall in the past of the run before, so the stop waits
+    # for CSB low instead.
+    saves = "save v(CE) v(CSB) v(START)"
     control = [".control", saves]
     for supply in SUPPLIES:
         tag = label(supply)
@@ -336,7 +338,7 @@ def control_deck(prologue_text, period=5e-9, edge=100e-12):
             f"alter Vweb dc = {supply}",
             f"alter @Vce[pulse] = [ {ce(supply)} ]",
             f"alter @Vcsb[pwl] = [ {csb(supply)} ]",
-            f"stop when time > 10n when v(START) > {0.9 * supply:.4g}",
+            f"stop when v(CSB) < {0.1 * supply:.4g} when v(START) > {0.9 * supply:.4g}",
             "tran 20p 13n",
             "delete all",
             saves,
