@@ -111,8 +111,8 @@ def current_deck(prologue_text):
 
     # One run a supply, since a reset reloads the whole array and each run
     # solves its own operating point. RBL floats until it and BL1 are past
-    # their marks, then is held for the currents at 0.8 ns.
-    # A delete clears the save list with the breakpoints, so each one repeats it
+    # their marks, then is held for the currents at 0.8 ns. A delete clears
+    # the save list with the breakpoints, so each one repeats it.
     saves = "save v(WL0) v(RWL) v(BL1) v(RBL) i(Vcell) i(Vrbl)"
     control = [".control", saves]
     for supply in SUPPLIES:
@@ -159,7 +159,7 @@ def periphery_deck(prologue_text, replica_ps):
     bitlines = [(f"BL{k}", f"BLB{k}") for k in range(16)]
 
     # Source stepping at once, since plain Newton and gmin stepping fail here
-    # and cost ten times its iterations first. A tight reltol bounds the step
+    # and cost thirty times its iterations first. A tight reltol bounds the step
     # on the edges, so the quiet stretches need no fixed 10 ps step.
     lines = [prologue_text, ".option noopiter gminsteps=0 reltol=1e-4", ""]
     lines += [
