@@ -243,8 +243,17 @@ attempts in runs/sa_offset_ff_hot_low.txt.
 
 **Cell flip over the project's 1500 ps at ss and -40 C.** The bound of the
 write_flip_mismatch row was set from the sf_cold write wordline, and the
-flip at ss_cold reaches 1616 ps. The write wordline is longer there, and the
-write bench meets its row with 1522 ps of margin. Listed in signoff/pending.
+flip at ss_cold reaches 1616 ps. The flip is set by the cell's pass gate
+against its pull-up and then by the rising node's pull-up, both loaded by
+the coupling capacitor. Holding the high data line at VDD gained 8 to 18 ps.
+A write driver that kicks its low data line below ground once the line is
+down brought the flip to 1360 ps at worst in the column bench. Its first
+sizing opened the footer before the bitline was down, so the data line
+floated and the cell charged it back up and stalled the write. The sized
+kick stopped the whole-macro write bench at sf_cold in its supply ramp, on
+the OEB pin buffer, and is not in the design. The write bench meets its row
+at ss_cold with 1542 ps of margin. Listed in signoff/pending, with the four
+attempts in runs/write_flip_ss_cold.txt.
 
 
 10. Model and pattern records
