@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import math
-import re
 
 import numpy as np
 import pytest
@@ -240,55 +239,3 @@ def test_read_failure_log10_follows_the_weaker_snm():
 def test_split_is_capped_at_the_supply():
     fitted = model.Model(blocks(trip_margin=[5e-9] * 3))
     assert fitted.split(1.2, 1) == pytest.approx(1.2)
-
-
-# ------------------------------------------------------------------------------
-#  Block deck text
-# ------------------------------------------------------------------------------
-
-def block_decks():
-    supplies = model_decks.SUPPLIES
-    return {
-        "current": model_decks.current_deck("* test\n"),
-        "periphery": model_decks.periphery_deck("* test\n", {v: 60.0 for v in supplies}),
-        "control": model_decks.control_deck("* test\n"),
-        "output": model_decks.output_deck("* test\n", {v: 300.0 for v in supplies}),
-        "qcrit": model_decks.qcrit_deck("* test\n"),
-        "snm": model_decks.snm_deck("* test\n", 3),
-        "offset": model_decks.offset_deck("* test\n", 3),
-        "flip": model_decks.flip_deck("* test\n", 3),
-    }
-
-
-def control_lines(text):
-    lines = [line.strip() for line in text.splitlines()]
-    return lines[lines.index(".control"):]
-
-
-@pytest.mark.parametrize("name", list(block_decks()))
-def test_every_delete_restores_the_save_list(name):
-    lines = control_lines(block_decks()[name])
-    saves = next(line for line in lines if line.startswith("save "))
-    for k, line in enumerate(lines):
-        if line == "delete all":
-            assert lines[k + 1] == saves
-
-
-@pytest.mark.parametrize("name", list(block_decks()))
-def test_every_stop_is_cleared_after_its_run(name):
-    lines = control_lines(block_decks()[name])
-    for k, line in enumerate(lines):
-        if line.startswith("stop when"):
-            run = next(j for j in range(k + 1, len(lines)) if lines[j].startswith(("tran ", "resume")))
-            assert lines[run + 1] == "delete all"
-
-
-@pytest.mark.parametrize("name", list(block_decks()))
-def test_altered_elements_are_in_the_netlist(name):
-    text = block_decks()[name]
-    netlist = text[:text.index(".control")]
-    elements = {line.split()[0].lower() for line in netlist.splitlines() if line and line[0].isalpha()}
-    for line in control_lines(text):
-        found = re.match(r"alter\s+@?(\w+)", line)
-        if found:
-            assert found.group(1).lower() in elements

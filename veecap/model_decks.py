@@ -51,15 +51,13 @@ def label(supply):
 # ------------------------------------------------------------------------------
 
 def array_state():
-    """.ic lines of the extracted array in a checkerboard; row 0 holds 0 on every BL side.
-
-    Only Q is set, and QB follows in the operating point. Each .ic node costs
-    a pass over every node of the matrix in every iteration of that point."""
+    """.ic lines of the extracted array in a checkerboard; row 0 holds 0 on every BL side."""
     lines = []
     for row in range(16):
         for column in range(16):
             bit = 0 if row == 0 else (row + column) % 2
-            lines.append(f".ic v(xarray.xcell_{row}_{column}_q)={{{bit}*vdd}}")
+            cell = f"xarray.xcell_{row}_{column}"
+            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
     return lines
 
 
@@ -69,15 +67,13 @@ def current_deck(prologue_text):
     bitlines = " ".join(f"BL{k}" for k in range(16))
     complements = " ".join(f"BLB{k}" for k in range(16))
     wordlines = " ".join(f"WL{k}" for k in range(16))
-    # A tight reltol bounds the step where the bitlines move, so the quiet
-    # stretches need no fixed 5 ps step
-    lines = [prologue_text, f".param vdd={SUPPLIES[0]}", ".option reltol=1e-5", ""]
+    lines = [prologue_text, ".option reltol=1e-4", ".param rrbl=1", ""]
     lines += [
         "Vdd    VDD   0  {vdd}",
         "Vbl    VBL   0  {vdd}",
         "Vcell  BL4   0  {vdd}",
         "Vrbl   VRBL  0  {vdd}",
-        "Rrbl   VRBL  RBL 1",
+        "Rrbl   VRBL  RBL {rrbl}",
         "Vwl    VWL   0  pwl(0 0 0.2n 0 0.25n {vdd})",
         "Rwl0   VWL   WL0  200",
         "Rrwl   VWL   RWL  200",
@@ -108,36 +104,30 @@ def current_deck(prologue_text):
     lines += array_state()
     lines += [".ic " + " ".join(f"v({net})={{vdd}}" for net in
                                 ["BL0", "BL1", "BL2", "BL3", "BLB0", "BLB1", "BLB2", "BLB3", "RBL", "xcol.DL", "xcol.DLB"])]
-
-    # One run a supply, since a reset reloads the whole array and each run
-    # solves its own operating point. RBL floats until it and BL1 are past
-    # their marks, then is held for the currents at 0.8 ns. A delete clears
-    # the save list with the breakpoints, so each one repeats it.
-    saves = "save v(WL0) v(RWL) v(BL1) v(RBL) i(Vcell) i(Vrbl)"
-    control = [".control", saves]
+    control = [".control", "save v(WL0) v(RWL) v(BL1) v(RBL) i(Vcell) i(Vrbl)"]
     for supply in SUPPLIES:
         tag = label(supply)
         half, drop = supply / 2, supply - 0.1
-        if supply != SUPPLIES[0]:
-            control += [f"alterparam vdd = {supply}", "reset"]
         control += [
-            "alter Rrbl = 1e12",
-            f"stop when v(BL1) < {drop - 0.05:.4g} when v(RBL) < {half:.4g}",
-            "tran 5p 0.8n 0 50p",
-            "delete all",
-            saves,
-            "alter Rrbl = 1",
-            "resume",
+            f"alterparam vdd = {supply}",
+            "alterparam rrbl = 1",
+            "reset",
+            "tran 5p 0.8n",
             f"meas tran twl when v(WL0)={half} rise=1",
             f"meas tran tbl when v(BL1)={drop} fall=1",
-            f"meas tran trwl when v(RWL)={half} rise=1",
-            f"meas tran trbl when v(RBL)={half} fall=1",
             "let n_end = length(time) - 1",
             f"let {tag}_cell_ua = -1e6*i(Vcell)[n_end]",
             f"let {tag}_rbl_ua = -1e6*i(Vrbl)[n_end]",
             f"let {tag}_bl_drop_ps = 1e12*(tbl - twl)",
+            f"print {tag}_cell_ua {tag}_rbl_ua {tag}_bl_drop_ps",
+            "destroy all",
+            "alterparam rrbl = 1e12",
+            "reset",
+            "tran 5p 0.8n",
+            f"meas tran trwl when v(RWL)={half} rise=1",
+            f"meas tran trbl when v(RBL)={half} fall=1",
             f"let {tag}_rbl_half_ps = 1e12*(trbl - trwl)",
-            f"print {tag}_cell_ua {tag}_rbl_ua {tag}_bl_drop_ps {tag}_rbl_half_ps",
+            f"print {tag}_rbl_half_ps",
             "destroy all",
         ]
     control += [".endc", ".end"]
@@ -152,26 +142,21 @@ def periphery_deck(prologue_text, replica_ps):
     """START to wordline, wordline to replica wordline, RBL to SAE in both
     modes and the fast write wordline pulse, on the periphery without the array.
 
-    RBL falls as a ramp that starts at the replica wordline's 50% point (in
-    the fast read, at the first time step past WL0's) and passes half the
-    supply after the replica time that the model predicts, so the trip gates
-    see the replica's own slope."""
+    RBL falls as a ramp that starts at the replica wordline's 50% point and
+    passes half the supply after the replica time that the model predicts, so
+    the trip gates see the replica's own slope."""
     bitlines = [(f"BL{k}", f"BLB{k}") for k in range(16)]
-
-    # Source stepping at once, since plain Newton and gmin stepping fail here
-    # and cost thirty times its iterations first. A tight reltol bounds the step
-    # on the edges, so the quiet stretches need no fixed 10 ps step.
-    lines = [prologue_text, ".option noopiter gminsteps=0 reltol=1e-4", ""]
+    lines = [prologue_text, ".param mode=0 we=0 tfall=100n tramp=100p", ""]
     lines += [
         "Vdd      VDD       0  {vdd}",
         "Vstart   start_in  0  pwl(0 0 1n 0 1.05n {vdd})",
-        "Vwe      we_in     0  0",
-        "Vmode    mode_in   0  0",
+        "Vwe      we_in     0  {we*vdd}",
+        "Vmode    mode_in   0  {mode*vdd}",
         "Vaddr    addr_in   0  0",
         "Vwd      wd_in     0  0",
         "Vone     ONE       0  {vdd}",
         "Vzero    ZERO      0  0",
-        "Vrbl     rbl_src   0  pwl(0 {vdd} 100n {vdd} 100.1n 0)",
+        "Vrbl     rbl_src   0  pwl(0 {vdd} {tfall} {vdd} {tfall+tramp} 0)",
         "Rrbl     rbl_src   RBL  20",
         "",
         "* control nets from kit buffers and their wires, as the macro drives them",
@@ -205,72 +190,50 @@ def periphery_deck(prologue_text, replica_ps):
             f"+ SAE WD{bit} WEN LOAD ONE ZERO Q{bit} VDD 0 column",
         ]
     lines += [f"Xw{net} {net} 0 cparasitic C=20f" for pair in bitlines for net in pair]
-
-    # The sources are altered in place, since a reset reloads the whole
-    # netlist. Each run stops once its last figure is past. The fast read
-    # pauses once WL0, which trails RWL, is past its 50% point, to start the
-    # RBL ramp.
-    saves = "save v(START) v(WL0) v(RWL) v(RBL) v(SAE) v(DONE)"
-    control = [".control", saves]
+    control = [".control", "save v(START) v(WL0) v(RWL) v(RBL) v(SAE)"]
     for supply in SUPPLIES:
         tag = label(supply)
-        half, high = supply / 2, round(0.9 * supply, 4)
+        half = supply / 2
         ramp = 2 * replica_ps[supply] * 1e-12
         control += [
-            f"alter Vdd dc = {supply}",
-            f"alter Vone dc = {supply}",
-            f"alter @Vstart[pwl] = [ 0 0 1n 0 1.05n {supply} ]",
-            f"alter @Vrbl[pwl] = [ 0 {supply} 100n {supply} 100.1n 0 ]",
-            "alter Vmode dc = 0",
-            "alter Vwe dc = 0",
-            f"stop when v(WL0) > {half}",
-            "tran 10p 4.5n 0 200p",
-            "delete all",
-            saves,
+            f"alterparam vdd = {supply}",
+            "alterparam mode = 0",
+            "alterparam we = 0",
+            "alterparam tfall = 100n",
+            "reset",
+            "tran 10p 3.5n",
             f"meas tran tstart when v(START)={half} rise=1",
             f"meas tran twl when v(WL0)={half} rise=1",
             f"meas tran trwl when v(RWL)={half} rise=1",
             f"let {tag}_decode_ps = 1e12*(twl - tstart)",
             f"let {tag}_skew_ps = 1e12*(trwl - twl)",
             f"print {tag}_decode_ps {tag}_skew_ps",
-            "let ramp_start = time[length(time) - 1]",
-            f"let ramp_end = ramp_start + {ramp:.6g}",
-            f"alter @Vrbl[pwl] = [ 0 {supply} $&ramp_start {supply} $&ramp_end 0 ]",
-            f"stop when v(SAE) > {high}",
-            "resume",
-            "delete all",
-            saves,
-            f"meas tran trbl when v(RBL)={half} fall=1",
-            f"meas tran tsae when v(SAE)={half} rise=1",
-            f"let {tag}_trip_fast_ps = 1e12*(tsae - trbl)",
-            f"print {tag}_trip_fast_ps",
-            f"let ramp_end = trwl + {ramp:.6g}",
-            f"alter @Vrbl[pwl] = [ 0 {supply} $&trwl {supply} $&ramp_end 0 ]",
-            "destroy all",
-            "",
-            f"alter Vmode dc = {supply}",
-            f"stop when v(SAE) > {high}",
-            "tran 10p 4.5n 0 200p",
-            "delete all",
-            saves,
-            f"meas tran trbl when v(RBL)={half} fall=1",
-            f"meas tran tsae when v(SAE)={half} rise=1",
-            f"let {tag}_trip_margin_ps = 1e12*(tsae - trbl)",
-            f"print {tag}_trip_margin_ps",
-            "destroy all",
-            "",
-            "alter Vmode dc = 0",
-            f"alter Vwe dc = {supply}",
-            f"stop when v(DONE) > {high}",
-            "tran 10p 6n 0 200p",
-            "delete all",
-            saves,
-            f"meas tran tup when v(WL0)={half} rise=1",
-            f"meas tran tdown when v(WL0)={half} fall=1",
-            f"let {tag}_write_pulse_ps = 1e12*(tdown - tup)",
-            f"print {tag}_write_pulse_ps",
+            "alterparam tfall = $&trwl",
             "destroy all",
         ]
+        for mode, we, name in ((0, 0, "trip_fast"), (1, 0, "trip_margin"), (0, 1, "write")):
+            control += [
+                f"alterparam mode = {mode}",
+                f"alterparam we = {we}",
+                f"alterparam tramp = {ramp:.6g}",
+                "reset",
+                f"tran 10p {6 if we else 4.5}n",
+                f"meas tran trbl when v(RBL)={half} fall=1",
+            ]
+            if we:
+                control += [
+                    f"meas tran tup when v(WL0)={half} rise=1",
+                    f"meas tran tdown when v(WL0)={half} fall=1",
+                    f"let {tag}_write_pulse_ps = 1e12*(tdown - tup)",
+                    f"print {tag}_write_pulse_ps",
+                ]
+            else:
+                control += [
+                    f"meas tran tsae when v(SAE)={half} rise=1",
+                    f"let {tag}_{name}_ps = 1e12*(tsae - trbl)",
+                    f"print {tag}_{name}_ps",
+                ]
+            control += ["destroy all"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -282,21 +245,14 @@ def periphery_deck(prologue_text, replica_ps):
 CONTROL_PINS = ["csb", "web", "oeb", "mode", "a0", "a1", "a2", "a3", "a4", "a5", "d0", "d1", "d2", "d3"]
 
 
-def control_deck(prologue_text, period=5e-9, edge=100e-12):
+def control_deck(prologue_text):
     """Two deselected cycles bring the control to idle, then a read starts."""
-    def ce(supply):
-        return f"0 {supply} 1n {edge:g} {edge:g} {period / 2 - edge:g} {period:g}"
-
-    def csb(supply):
-        return f"0 {supply} {1e-9 + 1.5 * period:g} {supply} {1e-9 + 1.5 * period + edge:g} 0"
-
-    # Plain Newton never converges on the routed control, so gmin stepping starts at once
-    lines = [prologue_text, ".option noopiter", ""]
+    lines = [prologue_text, ".param tcyc=5n tedge=100p", ""]
     lines += [
         "Vdd     VDD     0  {vdd}",
-        f"Vce     pin_ce  0  pulse({ce(SUPPLIES[0])})",
+        "Vce     pin_ce  0  pulse(0 {vdd} 1n {tedge} {tedge} {tcyc/2-tedge} {tcyc})",
         "Rce     pin_ce  CE 500",
-        f"Vcsb    pin_csb 0  pwl({csb(SUPPLIES[0])})",
+        "Vcsb    pin_csb 0  pwl(0 {vdd} {1n+1.5*tcyc} {vdd} {1n+1.5*tcyc+tedge} 0)",
         "Rcsb    pin_csb CSB 500",
         "Vweb    pin_web 0  {vdd}",
         "Rweb    pin_web WEB 500",
@@ -323,25 +279,14 @@ def control_deck(prologue_text, period=5e-9, edge=100e-12):
     for net, load in [("WE", 20), ("MODE_R", 20), ("RA0", 15), ("RA1", 15), ("RA2", 15), ("RA3", 15),
                       ("CA0", 15), ("CA1", 15), ("WD0", 15), ("WD1", 18), ("WD2", 21), ("WD3", 24), ("OE", 24)]:
         lines.append(f"Xwire_{net.lower()} {net} 0 cparasitic C={load}f")
-
-    # The sources are altered in place, since a reset reloads the routed
-    # control, and each run stops once START is up in the read. A condition
-    # on time would fall in the past of the run before, so the stop waits
-    # for CSB low instead.
-    saves = "save v(CE) v(CSB) v(START)"
-    control = [".control", saves]
+    control = [".control", "save v(CE) v(START)"]
     for supply in SUPPLIES:
         tag = label(supply)
         half = supply / 2
         control += [
-            f"alter Vdd dc = {supply}",
-            f"alter Vweb dc = {supply}",
-            f"alter @Vce[pulse] = [ {ce(supply)} ]",
-            f"alter @Vcsb[pwl] = [ {csb(supply)} ]",
-            f"stop when v(CSB) < {0.1 * supply:.4g} when v(START) > {0.9 * supply:.4g}",
+            f"alterparam vdd = {supply}",
+            "reset",
             "tran 20p 13n",
-            "delete all",
-            saves,
             f"meas tran tce when v(CE)={half} rise=3",
             f"meas tran tstart when v(START)={half} rise=1 td=10n",
             f"let {tag}_control_ps = 1e12*(tstart - tce)",
@@ -358,8 +303,7 @@ def control_deck(prologue_text, period=5e-9, edge=100e-12):
 
 def output_deck(prologue_text, split_mv):
     """SAE to Q of the four slices at the split that the model predicts."""
-    # Plain Newton never converges on the latches, so gmin stepping starts at once
-    lines = [prologue_text, ".param split=0.1", ".option noopiter", ""]
+    lines = [prologue_text, ".param split=0.1", ""]
     lines += [
         "Vdd   VDD    0  {vdd}",
         "Vdl   dl_src 0  {vdd}",
@@ -451,10 +395,7 @@ def snm_deck(prologue_text, samples):
 def offset_deck(prologue_text, samples, steps=11, window=0.15):
     """Offset of many sense amplifiers by bisection, each amplifier with its own
     data-line sources, all searched together in one transient a step."""
-    # The data lines settle in the operating point, so SAE rises after 0.2 ns
-    # of rest. Plain Newton needs a start on SAE to converge here, and without
-    # it falls back to gmin stepping at three times the iterations.
-    lines = [prologue_text, ".nodeset v(SAE)=0", "", "Vdd VDD 0 {vdd}", "Vsae sae_in 0 pwl(0 0 0.2n 0 0.25n {vdd})",
+    lines = [prologue_text, "", "Vdd VDD 0 {vdd}", "Vsae sae_in 0 pwl(0 0 1n 0 1.05n {vdd})",
              "Voe OE 0 {vdd}", "Voeb OEB 0 0", "xbsae SAE sae_in VDD 0 sg13g2_buf_4"]
     for k in range(samples):
         lines += [
@@ -486,7 +427,7 @@ def offset_deck(prologue_text, samples, steps=11, window=0.15):
                 f"  alter Vdl{k} dc = $&up",
                 f"  alter Vdlb{k} dc = $&down",
             ]
-        control += ["  tran 20p 1.2n", "  let n_end = length(time) - 1"]
+        control += ["  tran 20p 2n", "  let n_end = length(time) - 1"]
         for k in range(samples):
             control += [
                 f"  if v(out{k})[n_end] - v(outb{k})[n_end] > 0",
@@ -544,41 +485,30 @@ def flip_deck(prologue_text, samples):
 #  Critical charge
 # ------------------------------------------------------------------------------
 
-def qcrit_deck(prologue_text, steps=10, top=120, delay=200e-12, rise=5e-12, fall=50e-12):
-    """Smallest strike that flips the cell, either node and polarity, by bisection.
-
-    Each try alters the strike's peak in place, and only a new held state
-    takes a reset."""
-    shape = f"{delay:g} {rise:g} {delay:g} {fall:g}"
-    sources = {1: "Istrike_q1", 2: "Istrike_q0", 3: "Istrike_qb1", 4: "Istrike_qb0"}
-
-    # A cell with both nodes within 10% of the opposite rails stays flipped,
-    # so its run stops there
-    def flipped_when(hold, supply):
-        low, high = ("Q", "QB") if hold else ("QB", "Q")
-        return f"v(xdut.{low}) < {0.1 * supply:.4g} when v(xdut.{high}) > {0.9 * supply:.4g}"
-
-    lines = [prologue_text, ".option reltol=1e-4", ".param hold=1",
+def qcrit_deck(prologue_text, steps=10, top=120):
+    """Smallest strike that flips the cell, either node and polarity, by bisection."""
+    lines = [prologue_text, ".option reltol=1e-4",
+             ".param tau_rise=5p tau_fall=50p t_strike=200p qstrike=10 strike=1 hold=1",
+             ".param ipeak={qstrike*1e-15/(tau_fall-tau_rise)}",
              "Vdd VDD 0 {vdd}",
              "Rwl WL 0 2k", "Rpre_bl VDD BL 2k", "Rpre_blb VDD BLB 2k",
              "Xwire_bl BL 0 cparasitic C=12f", "Xwire_blb BLB 0 cparasitic C=12f",
              "Xdut BL BLB WL VDD 0 bitcell"]
     lines += [
-        f"Istrike_q1  xdut.Q  0       EXP(0 0 {shape})",
-        f"Istrike_q0  0       xdut.Q  EXP(0 0 {shape})",
-        f"Istrike_qb1 xdut.QB 0       EXP(0 0 {shape})",
-        f"Istrike_qb0 0       xdut.QB EXP(0 0 {shape})",
+        "Istrike_q1  xdut.Q  0       EXP(0 {ipeak*(strike==1)} {t_strike} {tau_rise} {t_strike} {tau_fall})",
+        "Istrike_q0  0       xdut.Q  EXP(0 {ipeak*(strike==2)} {t_strike} {tau_rise} {t_strike} {tau_fall})",
+        "Istrike_qb1 xdut.QB 0       EXP(0 {ipeak*(strike==3)} {t_strike} {tau_rise} {t_strike} {tau_fall})",
+        "Istrike_qb0 0       xdut.QB EXP(0 {ipeak*(strike==4)} {t_strike} {tau_rise} {t_strike} {tau_fall})",
         ".ic v(xdut.Q)={vdd*hold} v(xdut.QB)={vdd*(1-hold)}",
     ]
-    saves = "save v(xdut.Q) v(xdut.QB)"
-    control = [".control", saves]
+    control = [".control", "save v(xdut.Q) v(xdut.QB)"]
     for supply in SUPPLIES:
         tag = label(supply)
         control += [f"alterparam vdd = {supply}"]
         for case, hold in ((1, 1), (2, 0), (3, 0), (4, 1)):
             control += [
+                f"alterparam strike = {case}",
                 f"alterparam hold = {hold}",
-                "reset",
                 "let q_low = 0",
                 f"let q_high = {top}",
                 "let bracket = 0",
@@ -589,12 +519,9 @@ def qcrit_deck(prologue_text, steps=10, top=120, delay=200e-12, rise=5e-12, fall
                 "  else",
                 "    let q_try = (q_low + q_high)/2",
                 "  end",
-                f"  let i_peak = q_try*{1e-15 / (fall - rise):.9g}",
-                f"  alter @{sources[case]}[exp] = [ 0 $&i_peak {shape} ]",
-                f"  stop when {flipped_when(hold, supply)}",
-                "  tran 2p 2n",
-                "  delete all",
-                f"  {saves}",
+                "  alterparam qstrike = $&q_try",
+                "  reset",
+                "  tran 1p 2n",
                 "  let n_end = length(time) - 1",
                 "  let spread = v(xdut.Q)[n_end] - v(xdut.QB)[n_end]",
                 f"  let flipped = {'spread lt 0' if hold else 'spread gt 0'}",
