@@ -343,9 +343,11 @@ on the extracted array (CI run).
      - cycle less 1 ns
 
 In the same runs the precharge returns at least 671 ps after the write drivers
-release (ff). At their own corners the checkerboard runs give a write wordline
-of 1.11 ns (ff_cold) to 3.11 ns (ss_hot) in fast mode, and 2.90 ns at tt in
-margin mode.
+release (ff). At their own corners the checkerboard runs of the CI run of
+656041d give a write wordline of 1.12 ns (ff_cold) to 3.13 ns (ss_hot) in
+fast mode, and 2.88 to 2.93 ns at tt in margin mode. Those benches run at
+looser tolerances than the others, which read the wordline up to 3% long
+(runs/functional_tolerance.txt).
 
 5. Characteristics across the corners
 -------------------------------------
@@ -537,8 +539,8 @@ and sigma of the same samples beside it.
      - 0
      - 0
 
-While OEB is high, Q stays at or below 13.73 mV at every corner in the
-invariants bench, from a supply of 0.3 V on.
+While OEB is high, Q stays at or below 12.44 mV at every corner in the
+invariants bench of the CI run of 656041d, from a supply of 0.3 V on.
 
 5.4 Critical charge against supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1072,7 +1074,8 @@ schematic, since part of the circuit is not drawn.
      - The extracted array and replica column with the schematic periphery
        (xschem leaves and SPICE above them). The access, write and energy
        benches run the routed control in kit transistors, and the invariants
-       and checkerboard benches run it through d_cosim.
+       and checkerboard benches run it through d_cosim, at reltol 2e-3 and a
+       charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
    * - extracted cell
      - The extracted bit cell alone
    * - schematic
@@ -1095,9 +1098,22 @@ holds the command that made it.
      - ``bash .ci/run`` on a clean clone of commit cd51b57, on 8 cores, in
        2 h 16 min (792 core-minutes). It ended SIGNOFF PASS for the array
        and SIGNOFF OPEN for the macro, open only on the read energy, and
-       the three planted faults of the macro were each caught.
-     - runs/ci_run.log, runs/ci_figures.txt for every figure by corner,
-       and runs/ci_time.txt for the cost by bench.
+       the three planted faults of the macro were each caught. Its model
+       bench is that of the design as it stands, and its other figures
+       equal those of the CI run of 656041d, but for the invariants and
+       checkerboard.
+     - runs/ci_figures.txt for every figure by corner.
+   * - CI run of 656041d
+     - ``bash .ci/run`` on a clean clone of commit 656041d, on 8 cores, in
+       1 h 13 min (481 core-minutes), with the invariants and checkerboard
+       at looser tolerances and a shorter model bench. It ended SIGNOFF
+       PASS for the array and SIGNOFF FAIL for the macro: the read energy
+       was open as listed, and the model bench's periphery deck stopped at
+       sf_cold, so model_access had no value there. That deck was restored
+       to the one of cd51b57. Every other figure equals that of the CI run
+       of cd51b57 but for the invariants and checkerboard, and the three
+       planted faults of the macro were each caught.
+     - runs/ci_run.log and runs/ci_time.txt for the cost by bench.
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
        1.32 V on commit 94ecec5, before the margin write delay line was

@@ -190,8 +190,10 @@ named here is committed under ``runs/`` with the command that made it.
        scatter of cell states; the other benches start from cells set by
        ``.ic``. Mismatch rows run on short block benches.
      - runs/ci_time.txt, the timed run of ``bash .ci/run`` on a clean
-       clone with the cost of each bench; the budget is still missed, and
-       signoff/pending keeps the row ci_time with its figure.
+       clone of 656041d with the cost of each bench (481 core-minutes, 1 h
+       13 min on 8 cores); the invariants and checkerboard run at looser
+       tolerances (runs/functional_tolerance.txt). The budget is still
+       missed, and signoff/pending keeps the row ci_time with its figure.
    * - 20
      - serious
      - The sf_cold runs stopped in the supply ramp, so seven rows had no
@@ -212,8 +214,10 @@ named here is committed under ``runs/`` with the command that made it.
        one process a statistic, and the row that its planted fault aims at
        (model_sense_offset) is held at tt alone.
      - model bench timed at every corner, runs/model_bench_tt.txt, and in
-       the timed CI run of cd51b57 (runs/ci_time.txt: 56 core-minutes for
-       five corners, 10 to 12 a corner, over the plan's 5). The bench was
+       the timed CI run of cd51b57 (56 core-minutes for five corners, 10 to
+       12 a corner, over the plan's 5). Shorter block decks took it to 6.1
+       at tt (runs/model_bench_cost.txt) but stopped at sf_cold in the CI
+       run of 656041d (runs/ci_time.txt), and were reverted. The bench was
        written after the array was drawn, so it has no timing before
        extraction.
    * - 22

@@ -36,7 +36,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit cd51b57 (2026-12-22), whose design is that of this commit; the commits after it change records, documents and the wording of `signoff/pending` only, and CI was not run again on them. The run ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, with 26 of its 27 rows met and open only on the read energy, listed in `signoff/pending`; the four planted faults were caught. It took 2 hours 16 minutes on 8 cores (792 core-minutes) and is kept whole in runs/ci_run.log, with its cost by bench in runs/ci_time.txt. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot.
+The figures below come from `bash .ci/run` on a clean clone of commit 656041d (2026-12-23), kept whole in runs/ci_run.log with its cost by bench in runs/ci_time.txt. It took 1 hour 13 minutes on 8 cores (481 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the macro: 25 of its 27 rows were met, the read energy was open as listed in `signoff/pending`, and the model bench's periphery deck of that commit stopped at sf_cold, so the model row had no value there. Commit b4e6b7a restores the model bench's decks of commit cd51b57, so the model row below is that of the CI run of cd51b57 (2026-12-22, runs/ci_figures.txt), where the same decks ran at all five corners; the other rows of the two runs are equal but for the invariants and checkerboard figures, which now run at looser tolerances (runs/functional_tolerance.txt). The four planted faults were caught in both runs. `bash .ci/run` was started again on a clean clone of b4e6b7a; the end of runs/ci_time.txt says how far it got. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C.
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
@@ -53,7 +53,7 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
 | Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
 | Read energy, fast, tt | 2 pJ | 3.217 pJ | tt | extracted array | open |
-| Model against transistors, fast access | 15% | 3.99% | ss_hot (2.04 to 3.99% over the five corners) | model against extracted array | met |
+| Model against transistors, fast access | 15% | 3.99% | ss_hot (2.04 to 3.99% over the five corners, CI run of cd51b57) | model against extracted array | met |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | Setup slack, slow and fast, 5% derate | 0 ns | 0.461 ns | | routed control, OpenROAD | met |
@@ -90,7 +90,7 @@ The benches also print the figures that the design review asks for. The ones bel
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (792 core-minutes against 200, of which the six checkerboard runs take 530 at 79 to 108 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, and the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (481 core-minutes against 200 in the run of 656041d, about 505 with the model bench as it stands, of which the six checkerboard runs take 291 at 44 to 56 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and a supply defect of the model bench's flip deck. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
