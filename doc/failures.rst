@@ -265,6 +265,15 @@ tails underflowed, and a margin split of 1039 mV at 1.2 V, because the linear
 bitline fall was not bounded. The model now works in log10 of each tail, and
 the split is capped at the supply (runs/model_bench_tt.txt).
 
+**Model flip and offset decks off the altered supply.** The model bench's
+flip deck stepped only its supply source between 1.08, 1.2 and 1.32 V, while
+its wordline and WEN inputs, its column select and the cells' bitlines stayed
+at the corner's supply, so two of its three flip figures came from a pass
+gate driven off the supply. The offset deck did the same with SAE and OE.
+Every such input now follows the supply through a behavioural source or a
+zero-volt source to VDD, and each bitline is precharged to the supply by a
+switch before the write, so each sample keeps its draw at all three supplies.
+
 **Model bench on two cores.** The first model bench ran the whole-macro
 access deck beside its block decks, so one sign-off worker took two cores.
 The decks now run one after another.

@@ -395,8 +395,10 @@ def snm_deck(prologue_text, samples):
 def offset_deck(prologue_text, samples, steps=11, window=0.15):
     """Offset of many sense amplifiers by bisection, each amplifier with its own
     data-line sources, all searched together in one transient a step."""
-    lines = [prologue_text, "", "Vdd VDD 0 {vdd}", "Vsae sae_in 0 pwl(0 0 1n 0 1.05n {vdd})",
-             "Voe OE 0 {vdd}", "Voeb OEB 0 0", "xbsae SAE sae_in VDD 0 sg13g2_buf_4"]
+    # Inputs follow the supply that the control alters, so the samples keep their draws
+    lines = [prologue_text, "", "Vdd VDD 0 {vdd}", "Vsae_unit sae_unit 0 pwl(0 0 1n 0 1.05n 1)",
+             "Bsae sae_in 0 v = v(sae_unit)*v(VDD)", "Voe OE VDD 0", "Voeb OEB 0 0",
+             "xbsae SAE sae_in VDD 0 sg13g2_buf_4"]
     for k in range(samples):
         lines += [
             f"Vdl{k}  dl_src{k}  0 {{vdd - 0.06}}",
@@ -451,8 +453,12 @@ def flip_deck(prologue_text, samples):
     """Opposite write of many cells, each through its own write driver and
     column mux onto a loaded bitline pair, from wordline 50% up to both nodes
     within 10% of their rails."""
-    lines = [prologue_text, "", "Vdd VDD 0 {vdd}", "Vwl wl_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)",
-             "Vwen wen_in 0 pwl(0 0 0.3n 0 0.35n {vdd})", "Vwd WD 0 0", "Vsel SEL 0 {vdd}", "Vselb SELB 0 0"]
+    # Inputs follow the supply that the control alters, so the samples keep their draws
+    lines = [prologue_text, "", "Vdd VDD 0 {vdd}",
+             "Vwl_unit wl_unit 0 pwl(0 1 0.5n 1 0.55n 0)", "Bwl wl_in 0 v = v(wl_unit)*v(VDD)",
+             "Vwen_unit wen_unit 0 pwl(0 0 0.3n 0 0.35n 1)", "Bwen wen_in 0 v = v(wen_unit)*v(VDD)",
+             "Vwd WD 0 0", "Vsel SEL VDD 0", "Vselb SELB 0 0",
+             "Vpre_unit pre_unit 0 pwl(0 1 0.2n 1 0.25n 0)", ".model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12"]
     for k in range(samples):
         lines += [
             f"xbwl{k} wl_in WL{k} VDD 0 driver",
@@ -463,6 +469,8 @@ def flip_deck(prologue_text, samples):
             f"Xcblb{k} BLB{k} 0 cparasitic C=20f",
             f"xmux{k} BL{k} BLB{k} DL{k} DLB{k} SEL SELB VDD 0 colmux",
             f"xwd{k} DL{k} DLB{k} WD WEN{k} VDD 0 write_driver",
+            f"Spre{k}  BL{k}  VDD pre_unit 0 precharge_switch",
+            f"Spreb{k} BLB{k} VDD pre_unit 0 precharge_switch",
             f".ic v(xcell{k}.Q)={{vdd}} v(xcell{k}.QB)=0 v(BL{k})={{vdd}} v(BLB{k})={{vdd}}",
         ]
     saves = " ".join(f"v(xcell{k}.Q) v(xcell{k}.QB)" for k in range(samples))
