@@ -235,11 +235,11 @@ checks ran on the array. Each file now holds its own cell only.
 
 **Offset sigma of 16.6 mV at ff, 1.08 V, 125 C.** At this crossing the
 sense amplifier's offset sigma over 20 samples is over the plan's 15 mV,
-which holds at ss_hot. Wider coupling or input pairs moved it by 2% at most,
-and one sample is the widest in every design, so the spread comes from
-devices not yet sized for matching (the second-stage latch or the output
-latch's load). Not mended; it is listed in signoff/pending, with its four
-attempts in runs/sa_offset_ff_hot_low.txt.
+which holds at ss_hot. Wider coupling or input pairs moved it by 2% at most.
+Rerunning the samples with the draws of one device group at a time showed
+the second stage's pull-ups MP1/MP2, at 1.5u/0.13u, as the largest term and
+the output latch's load as none. MP1/MP2 at 2u/0.2u bring it to 14.25 mV,
+with 10.23 mV at ss_hot (runs/sa_offset_ff_hot_low.txt).
 
 **Cell flip over the project's 1500 ps at ss and -40 C.** The bound of the
 write_flip_mismatch row was set from the sf_cold write wordline, and the

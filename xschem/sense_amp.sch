@@ -75,18 +75,18 @@ C {lab_pin.sym} 600 420 0 0 {name=l38 lab=D2}
 C {lab_pin.sym} 640 450 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 640 420 0 1 {name=l40 lab=VSS}
 T {holds P2 low until D2 falls; 2u, as 1u gave 15.1 mV offset sigma} 580 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MP1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MP1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l41 lab=P1}
 C {lab_pin.sym} 1020 420 0 0 {name=l42 lab=P2}
 C {lab_pin.sym} 1060 390 0 1 {name=l43 lab=TAIL2}
 C {lab_pin.sym} 1060 420 0 1 {name=l44 lab=VDD}
-T {latch pull-up, fast regeneration} 1000 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 420 0 0 {name=MP2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pull-up; 2u/0.2u, as 1.5u/0.13u gave 16.6 mV offset sigma at ff_hot_low} 1000 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 420 0 0 {name=MP2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 450 0 1 {name=l45 lab=P2}
 C {lab_pin.sym} 1440 420 0 0 {name=l46 lab=P1}
 C {lab_pin.sym} 1480 390 0 1 {name=l47 lab=TAIL2}
 C {lab_pin.sym} 1480 420 0 1 {name=l48 lab=VDD}
-T {latch pull-up, fast regeneration} 1420 470 0 0 0.2 0.2 {}
+T {latch pull-up; 2u/0.2u, as 1.5u/0.13u gave 16.6 mV offset sigma at ff_hot_low} 1420 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 650 0 1 {name=l49 lab=P1}
 C {lab_pin.sym} 180 680 0 0 {name=l50 lab=P2}
