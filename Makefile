@@ -87,11 +87,14 @@ $(BUILD)/gates/veecap_ctrl.spice: flow/netlist.py $(ROUTED)
 #  Bench stimulus
 # ------------------------------------------------------------------------------
 
-stimulus: $(BUILD)/stimulus/.done
+stimulus: $(BUILD)/stimulus/.done $(BUILD)/stimulus/control_zero.sp
 
 $(BUILD)/stimulus/.done: veecap/patterns.py
 	python3 -m veecap.patterns $(@D)
 	touch $@
+
+$(BUILD)/stimulus/control_zero.sp: veecap/control_hold.py veecap/powerup.py $(BUILD)/gates/veecap_ctrl.spice
+	python3 -m veecap.control_hold $(BUILD)/gates/veecap_ctrl.spice $@
 
 # ------------------------------------------------------------------------------
 #  Logic bench and reset test in Icarus

@@ -13,6 +13,12 @@
 .include harness.spice
 .include ../build/stimulus/write.sp
 
+* The control has no reset and no mismatch here, so at sf_cold all its flops
+* sat at half the supply through the ramp and resolved at once near 0.7 V,
+* which stopped the write run. Each flop is held at zero until tramp, the
+* state that the d_cosim control starts from.
+.include ../build/stimulus/control_zero.sp
+
 .tran 100p {tstart+ncycles*tcyc} 0 1n
 
 * Cell nodes by the flat names of the extracted array
