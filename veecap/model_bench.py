@@ -221,10 +221,12 @@ def blocks(folder, header, netlist, levels):
 
 def transistor_access(folder, header, netlist, levels, supply):
     stimulus = (ROOT / "build/stimulus/access.sp")
-    if not stimulus.is_file():
-        raise BenchError("build/stimulus/access.sp is missing; run make all")
+    hold = (ROOT / "build/stimulus/control_zero.sp")
+    for needed in (stimulus, hold):
+        if not needed.is_file():
+            raise BenchError(f"{needed.relative_to(ROOT)} is missing; run make all")
     text = model_decks.access_deck(model_decks.prologue(header, netlist, "model access run", levels), supply,
-                                   stimulus.read_text())
+                                   stimulus.read_text() + hold.read_text())
     run_deck(folder, "access", text)
     try:
         return access.measure_table(waves.read(folder / "access.txt"), patterns.access())
