@@ -97,6 +97,13 @@ on the write tap instead of SAE, and the cycle ends with the wordline off, the
 write drivers off and the precharge on, in that order. Q holds its last read
 value through a write.
 
+Each write driver pulls its low data line to ground and, once the line is
+down, kicks it below ground through a 26 fF MIM capacitor, which drives the
+cell's pass gate harder at the slow corners. Nothing in the kick circuit
+switches in a read. The kick came after the CI run whose figures this
+datasheet gives. The runs with it, on the schematic periphery with the
+extracted array or bit cell, are in runs/write_flip_ss_cold.txt.
+
 3.3 Deselected cycle, output enable and power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -701,12 +708,14 @@ the extracted array with the schematic periphery.
 
 The crossings ran the qcrit, snm, leakage, access, column, sa_offset and
 timing benches, and one write run. Every row of the specification among them
-is met there. Two bounds of the project are missed, and both stand in
+is met there. One bound of the project is missed and stands in
 signoff/pending. The sense amplifier offset sigma is 16.63 mV at ff_hot_low
-against 15 mV, with every sample within 100 mV. The write flip of a cell is
-1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps, while the
-write bench still gives 1542 ps of write margin at ss, 1.08 V and -40 C in
-the CI run, and 1375 ps at ss_cap_bcs with 125 C in the crossing run.
+against 15 mV, with every sample within 100 mV. The write flip of a cell was
+1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps in these
+runs. With the kicked data line of the write driver, which came after them,
+the column bench gives 1283.5 to 1359.9 ps at ss_cold and 1294.2 to
+1354.6 ps at ss_cap_bcs over the same 5 samples
+(runs/write_flip_ss_cold.txt).
 
 7. Model
 --------

@@ -147,6 +147,23 @@ Every whole-macro bench now sets each cell and output latch by ``.ic``, to a
 fixed scatter of states in the invariants bench, as mismatch would in
 silicon.
 
+**Timestep too small when the control's flops resolved together.** With
+the kicked write driver (section 9) the write run at sf_cold stopped at
+129.3 ns of its 200 ns ramp, with ngspice naming the OEB pin buffer. Every
+node written near the stop showed the cause. The routed control has no
+reset, 14 of its 15 flops take RESET_B from tie-high cells, and it has no
+mismatch in these runs. From the start of the ramp the Q of each flop and
+each tie-high output therefore sat near half the supply, and most of the
+control's outputs at a tenth to a third of it. Near 0.69 V at sf_cold the 14 tie-high
+cells turned on together and all the flops began to resolve at once. The
+design without the kick met the same event and got through it on a
+different step sequence. The benches on the routed control in transistors
+(access, write, energy and the model bench's access deck) now hold each
+flop's slave latch at zero through the ramp, the state the d_cosim control starts from, as the all-one power-up
+bench holds them at one. Without the kick this moves no figure by more than
+0.6 ps. The switches are generated from the control's netlist, so they name
+every flop (runs/write_flip_ss_cold.txt).
+
 **Full-supply operating point dearer than a ramp.** Started at full supply
 from cells set by ``.ic``, the whole macro's operating point failed dynamic
 gmin stepping and spent over 10 minutes in true gmin stepping. Source
@@ -243,17 +260,22 @@ attempts in runs/sa_offset_ff_hot_low.txt.
 
 **Cell flip over the project's 1500 ps at ss and -40 C.** The bound of the
 write_flip_mismatch row was set from the sf_cold write wordline, and the
-flip at ss_cold reaches 1616 ps. The flip is set by the cell's pass gate
+flip at ss_cold reached 1616 ps. The flip is set by the cell's pass gate
 against its pull-up and then by the rising node's pull-up, both loaded by
 the coupling capacitor. Holding the high data line at VDD gained 8 to 18 ps.
-A write driver that kicks its low data line below ground once the line is
-down brought the flip to 1360 ps at worst in the column bench. Its first
-sizing opened the footer before the bitline was down, so the data line
-floated and the cell charged it back up and stalled the write. The sized
-kick stopped the whole-macro write bench at sf_cold in its supply ramp, on
-the OEB pin buffer, and is not in the design. The write bench meets its row
-at ss_cold with 1542 ps of margin. Listed in signoff/pending, with the four
-attempts in runs/write_flip_ss_cold.txt.
+The write driver now kicks its low data line below ground once the line is
+down, which brings the flip to 1283 to 1360 ps at ss_cold and 1294 to
+1355 ps at ss_cap_bcs over 5 samples in the column bench. A first sizing
+opened the footer before the bitline was down, so the data line floated and
+the cell charged it back up and stalled the write. The enable devices are
+3 um, since with 4 um the precharge after a write was 7 to 9 ps slower. In
+the whole macro the kick first stopped the write run at sf_cold in its
+supply ramp, through the control's flops resolving together (section 5),
+not through the driver. With the flops held through the ramp, the write
+runs at the five corners, the access runs at tt and sf_cold in both modes
+and the energy run at tt ran through with their rows met, the read energy
+apart, which stays open. The write margin at 1.08 V and -40 C grew by 22 to
+199 ps (runs/write_flip_ss_cold.txt).
 
 
 10. Model and pattern records

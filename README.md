@@ -90,7 +90,7 @@ The benches also print the figures that the design review asks for. The ones bel
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (481 core-minutes against 200 in the run of 656041d, about 505 with the model bench as it stands, of which the six checkerboard runs take 291 at 44 to 56 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, the cell flip of 1616 ps at the ss_cold crossing against the 1500 ps project bound, and a supply defect of the model bench's flip deck. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (481 core-minutes against 200 in the run of 656041d, about 505 with the model bench as it stands, of which the six checkerboard runs take 291 at 44 to 56 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, and a supply defect of the model bench's flip deck. The cell flip at the ss_cold crossing, 1616 ps against the 1500 ps project bound in the design of the CI run, is 1360 ps at worst with the kicked write driver (runs/write_flip_ss_cold.txt), which came after that run. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
