@@ -296,6 +296,14 @@ Every such input now follows the supply through a behavioural source or a
 zero-volt source to VDD, and each bitline is precharged to the supply by a
 switch before the write, so each sample keeps its draw at all three supplies.
 
+**Model periphery deck without a starting state.** With the sense
+amplifier's latch pull-ups at 2u/0.2u, the model bench's periphery deck
+failed its operating point at sf_cold in the margin-mode trip run (gmin and
+source stepping failed), so model_access had no value there. The deck's four
+output latches had no defined state. They now start from .ic at 0, as the
+output deck's latches do, and the same deck ran through with its other
+figures unchanged.
+
 **Model bench on two cores.** The first model bench ran the whole-macro
 access deck beside its block decks, so one sign-off worker took two cores.
 The decks now run one after another.

@@ -190,6 +190,9 @@ def periphery_deck(prologue_text, replica_ps):
             f"+ SAE WD{bit} WEN LOAD ONE ZERO Q{bit} VDD 0 column",
         ]
     lines += [f"Xw{net} {net} 0 cparasitic C=20f" for pair in bitlines for net in pair]
+
+    # Output latches start in a defined state; left free, the sf_cold operating point failed
+    lines += [f".ic v(xcolumn{bit}.xol.M)=0 v(xcolumn{bit}.xol.MB)={{vdd}}" for bit in range(4)]
     control = [".control", "save v(START) v(WL0) v(RWL) v(RBL) v(SAE)"]
     for supply in SUPPLIES:
         tag = label(supply)
