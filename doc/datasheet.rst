@@ -100,9 +100,8 @@ value through a write.
 Each write driver pulls its low data line to ground and, once the line is
 down, kicks it below ground through a 26 fF MIM capacitor, which drives the
 cell's pass gate harder at the slow corners. Nothing in the kick circuit
-switches in a read. The kick came after the CI run whose figures this
-datasheet gives. The runs with it, on the schematic periphery with the
-extracted array or bit cell, are in runs/write_flip_ss_cold.txt.
+switches in a read. Its design and its runs at the crossings are in
+runs/write_flip_ss_cold.txt.
 
 3.3 Deselected cycle, output enable and power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,11 +142,11 @@ taken from the CI run of section 9.
      - Where
    * - 0, fast
      - 10 ns
-     - 8.319 ns, write; 8.293 ns, read
+     - 8.313 ns, write; 8.231 ns, read
      - ss at 1.08 V and -40 C (write); ss_hot (read)
    * - 1, margin
      - 16 ns
-     - 10.350 ns, read
+     - 10.254 ns, read
      - ss_hot
 
 The return of DONE after a write in margin mode was not measured. Margin mode
@@ -178,35 +177,35 @@ control in transistors.
      - Split, margin (mV)
      - DONE return, fast / margin (ns)
    * - tt
-     - 2.060
-     - 2.541
-     - 307.8
-     - 870.4
-     - 4.998 / 6.132
+     - 2.072
+     - 2.549
+     - 310.8
+     - 881.1
+     - 4.975 / 6.161
    * - ss_hot
-     - 3.284
-     - 4.121
-     - 255.8
-     - 769.0
-     - 8.293 / 10.350
+     - 3.304
+     - 4.131
+     - 258.8
+     - 778.0
+     - 8.231 / 10.254
    * - ff_cold
-     - 1.343
-     - 1.656
-     - 342.1
-     - 950.1
-     - 3.229 / 3.907
+     - 1.353
+     - 1.663
+     - 346.0
+     - 961.4
+     - 3.212 / 3.870
    * - sf_cold
-     - 2.575
-     - 3.230
-     - 251.4
-     - 766.3
-     - 6.487 / 8.028
+     - 2.583
+     - 3.255
+     - 254.6
+     - 773.2
+     - 6.460 / 8.050
    * - fs_hot
-     - 2.613
-     - 3.184
-     - 289.0
-     - 779.4
-     - 6.210 / 7.486
+     - 2.630
+     - 3.196
+     - 292.3
+     - 788.9
+     - 6.200 / 7.509
    * - Limit
      - 4
      - 8
@@ -229,45 +228,45 @@ margin mode value is given in the last column.
      - SAE to Q (ns)
      - Wordline to SAE, margin (ns)
    * - tt
-     - 0.776
-     - 0.613
-     - 0.242
-     - 0.429
+     - 0.772
+     - 0.614
+     - 0.243
+     - 0.442
      - 0.726
    * - ss_hot
-     - 1.223
-     - 0.962
+     - 1.221
+     - 0.968
      - 0.394
-     - 0.704
+     - 0.720
      - 1.231
    * - ff_cold
      - 0.515
      - 0.401
      - 0.157
-     - 0.271
+     - 0.280
      - 0.472
    * - sf_cold
      - 0.974
      - 0.761
      - 0.316
-     - 0.524
-     - 0.966
+     - 0.532
+     - 0.977
    * - fs_hot
      - 0.981
      - 0.774
      - 0.305
-     - 0.553
+     - 0.570
      - 0.881
 
-The replica wordline reaches 50% between 0.91 and 5.24 ps before the read
+The replica wordline reaches 50% between 0.91 and 5.23 ps before the read
 wordline at every corner in both modes.
 
-Read access at tt against the supply is plotted below from the transistor
-runs of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
-control). These runs came before the margin write delay line was gated by
-the mode, and at 1.2 V they are within 0.3% of the CI run's access in both
-modes. The lines are the
-model's access in each mode, refitted from the model bench run at tt
+Read access at tt against the supply is plotted below from the transistor runs
+of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
+control). These runs came before the margin write delay line was gated by the
+mode and before the sense amplifier's latch pull-ups were lengthened, and at
+1.2 V they are within 0.7% of the CI run's access in both modes. The lines are
+the model's access in each mode, refitted from the model bench run at tt
 (runs/model_curves.txt), and section 7 compares the two.
 
 .. image:: access_vdd.png
@@ -319,40 +318,40 @@ on the extracted array (CI run).
      - Wordline pulse (ps)
      - DONE return (ns)
    * - tt
-     - 1100.5
-     - 1120.6
-     - 2221.1
-     - 6.270
+     - 1173.3
+     - 1021.1
+     - 2194.3
+     - 6.261
    * - ss (wcs)
-     - 1542.1
-     - 1561.2
-     - 3103.3
-     - 8.319
+     - 1740.9
+     - 1332.7
+     - 3073.6
+     - 8.313
    * - ff (bcs)
-     - 805.1
-     - 823.2
-     - 1628.2
-     - 4.802
+     - 827.2
+     - 784.9
+     - 1612.1
+     - 4.778
    * - sf (wcs)
-     - 1098.8
-     - 1329.7
-     - 2428.5
-     - 6.478
+     - 1227.6
+     - 1182.4
+     - 2410.0
+     - 6.428
    * - fs (bcs)
-     - 1042.2
-     - 993.9
-     - 2036.0
-     - 6.184
+     - 1153.5
+     - 908.8
+     - 2062.3
+     - 6.177
    * - Limit
      - 0 or more
      -
      -
      - cycle less 1 ns
 
-In the same runs the precharge returns at least 671 ps after the write drivers
-release (ff). At their own corners the checkerboard runs of the CI run of
-656041d give a write wordline of 1.12 ns (ff_cold) to 3.13 ns (ss_hot) in
-fast mode, and 2.88 to 2.93 ns at tt in margin mode. Those benches run at
+In the same runs the precharge returns at least 665 ps after the write drivers
+release (ff). At their own corners the checkerboard runs of the CI run give
+a write wordline of 1.13 ns (ff_cold) to 3.13 ns (ss_hot) in fast mode, and
+2.90 to 2.93 ns at tt in margin mode. Those benches run at
 looser tolerances than the others, which read the wordline up to 3% long
 (runs/functional_tolerance.txt).
 
@@ -437,31 +436,31 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
      - met
    * - Read access, fast
      - 4 ns
-     - 3.284 ns
+     - 3.304 ns
      - ss_hot
      - extracted array
      - met
    * - Read access, margin
      - 8 ns
-     - 4.121 ns
+     - 4.131 ns
      - ss_hot
      - extracted array
      - met
    * - Bitline split, fast
      - 100 mV
-     - 251.4 mV
+     - 254.6 mV
      - sf_cold
      - extracted array
      - met
    * - Bitline split, margin
      - 200 mV
-     - 766.3 mV
+     - 773.2 mV
      - sf_cold
      - extracted array
      - met
    * - Write margin, fast, 1.08 V, -40 C
      - 0 ps
-     - 805.1 ps
+     - 827.2 ps
      - ff (bcs)
      - extracted array
      - met
@@ -479,13 +478,13 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
      - met
    * - Read energy, fast
      - 2 pJ
-     - 3.217 pJ
+     - 3.233 pJ
      - tt
      - extracted array
      - missed
    * - Model access against transistors, fast
      - 15%
-     - 3.99%
+     - 3.96%
      - ss_hot
      - model
      - met
@@ -546,8 +545,8 @@ and sigma of the same samples beside it.
      - 0
      - 0
 
-While OEB is high, Q stays at or below 12.44 mV at every corner in the
-invariants bench of the CI run of 656041d, from a supply of 0.3 V on.
+While OEB is high, Q stays at or below 12.31 mV at every corner in the
+invariants bench of the CI run, from a supply of 0.3 V on.
 
 5.4 Critical charge against supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,11 +589,13 @@ node holding 0 beside them.
 5.5 Energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The read energy in fast mode at tt is 3.217 pJ from the supply charge of one
+The read energy in fast mode at tt is 3.233 pJ from the supply charge of one
 read cycle, CE edge to CE edge, against the 2 pJ limit of the specification.
-The bitline swing of the selected row at the read wordline's fall is 305.1 mV
-there. The same read is split by block below (runs/energy_blocks_tt.txt, a
-rerun of the energy bench with one supply a block).
+The bitline swing of the selected row at the read wordline's fall is 309.1 mV
+there. The read is split by block below (runs/energy_blocks_tt.txt, a rerun
+of the energy bench with one supply a block on an earlier design, before the
+margin write delay line was gated and the sense amplifier's latch pull-ups
+were lengthened).
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +620,7 @@ rerun of the energy bench with one supply a block).
 
 The array draws its energy through the precharge, so it shows none of its own.
 The rerun's total is 3.213 pJ against the 3.219 pJ that the energy bench
-gave on the same design, before the margin write delay line was gated. The
+gave on that design. The
 standby leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of
 which the cells take 1.914 uA and the bitlines 0.472 uA.
 
@@ -640,15 +641,15 @@ extracted bit cell and the schematic column periphery.
      - Bound of the project
    * - Sense amplifier offset, 20 samples
      - ss_hot
-     - -28.11 to 18.80 mV
+     - -24.48 to 16.28 mV
      - within 100 mV
    * - Sense amplifier offset sigma
      - ss_hot
-     - 11.25 mV
+     - 10.23 mV
      - 15 mV or less
    * - Write flip of a cell, 10 samples
      - sf_cold
-     - 1207.5 to 1379.9 ps
+     - 1040.2 to 1178.3 ps
      - 1500 ps or less
    * - Read current of one cell
      - ss_hot
@@ -656,7 +657,7 @@ extracted bit cell and the schematic column periphery.
      - 15 uA or more
    * - Sense amplifier offset, mean and six sigma, model
      - tt
-     - 61.81 mV
+     - 59.20 mV
      - 100 mV or less
 
 The read current of one cell into a held bitline comes from the sign-off of
@@ -707,15 +708,18 @@ the extracted array with the schematic periphery.
      - 2.386
 
 The crossings ran the qcrit, snm, leakage, access, column, sa_offset and
-timing benches, and one write run. Every row of the specification among them
-is met there. One bound of the project is missed and stands in
-signoff/pending. The sense amplifier offset sigma is 16.63 mV at ff_hot_low
-against 15 mV, with every sample within 100 mV. The write flip of a cell was
-1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps in these
-runs. With the kicked data line of the write driver, which came after them,
-the column bench gives 1283.5 to 1359.9 ps at ss_cold and 1294.2 to
-1354.6 ps at ss_cap_bcs over the same 5 samples
-(runs/write_flip_ss_cold.txt).
+timing benches, and one write run, on the design before the kicked write
+driver and the longer latch pull-ups of the sense amplifier. Every row of the
+specification among them is met there. Two bounds of the project were missed
+in those runs and are met by the later design. The sense amplifier offset
+sigma at ff_hot_low was 16.63 mV against 15 mV, and is 14.25 mV with the
+latch pull-ups at 2u/0.2u (runs/sa_offset_ff_hot_low.txt). The write flip of
+a cell was 1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps,
+and with the kicked data line the column bench gives 1283.5 to 1359.9 ps at
+ss_cold and 1294.2 to 1354.6 ps at ss_cap_bcs over the same 5 samples
+(runs/write_flip_ss_cold.txt). The other crossing figures above were not
+rerun on the present design. In the CI run the same changes moved the access
+by at most 0.8% at the corners.
 
 7. Model
 --------
@@ -866,35 +870,36 @@ corner.
      - Model error
      - Split, transistors / model (mV)
    * - tt
-     - 2.060
-     - 1.992
-     - -3.31%
-     - 307.8 / 305.9
+     - 2.072
+     - 2.007
+     - -3.15%
+     - 310.8 / 307.0
    * - ss_hot
-     - 3.284
-     - 3.153
-     - -3.99%
-     - 255.8 / 264.3
+     - 3.304
+     - 3.173
+     - -3.96%
+     - 258.8 / 265.4
    * - ff_cold
-     - 1.343
-     - 1.316
-     - -2.04%
-     - 342.1 / 327.3
+     - 1.353
+     - 1.328
+     - -1.82%
+     - 346.0 / 328.5
    * - sf_cold
-     - 2.575
-     - 2.494
-     - -3.17%
-     - 251.4 / 241.9
+     - 2.583
+     - 2.507
+     - -2.94%
+     - 254.6 / 243.2
    * - fs_hot
-     - 2.613
-     - 2.511
-     - -3.92%
-     - 289.0 / 302.3
+     - 2.630
+     - 2.532
+     - -3.71%
+     - 292.3 / 303.1
 
-The model is shorter than the transistors at every corner, by 3.99% at worst
-(ss_hot). At tt and ss_hot the transistor access of the CI run is 0.1% and
-0.2% longer than in runs/model_bench_tt.txt, whose design came before the
-margin write delay line was gated, and the model's access is the same.
+The model is shorter than the transistors at every corner, by 3.96% at worst
+(ss_hot) and 1.82% at least (ff_cold). At tt and ss_hot the transistor access
+of the CI run is 0.7% and 0.8% longer than in runs/model_bench_tt.txt, whose
+design came before the margin write delay line was gated, the write driver's
+kick and the sense amplifier's longer latch pull-ups.
 
 Against supply at tt, the model's curve (runs/model_curves.txt) and the
 transistor points of runs/access_vdd_tt.txt compare as follows. Both are
@@ -910,27 +915,27 @@ drawn in the plot of section 4.2.
      - Margin, model / transistors (ns)
      - Margin, model error
    * - 1.08
-     - 2.498 / 2.600
-     - -3.90%
-     - 3.109 / 3.204
-     - -2.98%
+     - 2.515 / 2.600
+     - -3.28%
+     - 3.125 / 3.204
+     - -2.48%
    * - 1.20
-     - 1.992 / 2.058
-     - -3.23%
-     - 2.487 / 2.547
-     - -2.35%
+     - 2.007 / 2.058
+     - -2.50%
+     - 2.502 / 2.547
+     - -1.78%
    * - 1.32
-     - 1.667 / 1.701
-     - -2.02%
-     - 2.088 / 2.110
-     - -1.03%
+     - 1.680 / 1.701
+     - -1.22%
+     - 2.102 / 2.110
+     - -0.40%
 
 7.4 Failure probability
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The failure probability of one bit in one access, as log10, is given below at
 tt and ss_hot from the model (runs/model_curves.txt, refitted from the model
-bench runs of runs/model_bench_tt.txt).
+bench runs of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -946,35 +951,36 @@ bench runs of runs/model_bench_tt.txt).
    * - 1.08
      - -150.4
      - -150.4
-     - -76.3
+     - -101.2
      - -136.9
      - -136.9
-     - -56.1
+     - -114.5
    * - 1.20
      - -183.8
      - -183.8
-     - -73.3
-     - -159.9
+     - -159.8
      - -165.6
-     - -36.0
+     - -165.6
+     - -156.0
    * - 1.32
-     - -184.6
+     - -202.3
      - -216.8
-     - -46.7
-     - -155.3
+     - -240.5
+     - -161.8
      - -193.8
-     - -23.4
+     - -198.9
 
 The same figures are plotted below over the supply range in steps of 20 mV.
 
 .. image:: failure_vdd.png
 
 At low supply the SNM sets the read figure in both modes. In fast mode the
-split against the offset takes over above about 1.24 V at tt and 1.18 V at
+split against the offset takes over from about 1.30 V at tt and 1.22 V at
 ss_hot, where the SNM has grown and the offset sigma rises faster than the
-split. The write figure rises with supply, because the fast write pulse
-shortens faster than the cell's flip. Of these two corners, the worst figure
-over the range is -23.4, a write at ss_hot and 1.32 V.
+split. The write figure falls with supply at both corners, because the cell's
+flip, helped by the kicked data line, shortens faster than the fast write
+pulse. Of these two corners, the worst figure over the range is -101.2, a
+write at tt and 1.08 V.
 
 The model bench of the CI run gives the failure figures at 1.08, 1.2 and
 1.32 V at all five corners. The worst of the three supplies at each corner
@@ -991,35 +997,29 @@ is given below, as log10, with the supply where it falls.
    * - tt
      - -150.4 (1.08 V)
      - -150.4 (1.08 V)
-     - -47.7 (1.32 V)
+     - -101.2 (1.08 V)
    * - ss_hot
      - -136.9 (1.08 V)
      - -136.9 (1.08 V)
-     - -23.9 (1.32 V)
+     - -114.5 (1.08 V)
    * - ff_cold
      - -158.1 (1.08 V)
      - -158.1 (1.08 V)
-     - -122.7 (1.08 V)
+     - -152.6 (1.08 V)
    * - sf_cold
      - -184.5 (1.08 V)
      - -184.5 (1.08 V)
-     - -35.1 (1.08 V)
+     - -94.6 (1.08 V)
    * - fs_hot
-     - -93.8 (1.32 V)
      - -96.3 (1.08 V)
-     - -17.8 (1.32 V)
+     - -96.3 (1.08 V)
+     - -81.9 (1.08 V)
 
-The worst figure of all is -17.8, a write at fs_hot and 1.32 V, where the fast
-write pulse of 1525 ps lies 8.7 sigma above the mean cell flip of 957 ps
-(sigma 65 ps). The fast read figure is also lowest at fs_hot and 1.32 V, where
-the offset sigma reaches 17.2 mV. The read figures at tt and ss_hot equal
-those of the table above. The write figures there are 0.5 to 1.7 lower,
-because the fast write pulse of the CI run is 10 ps (tt) and 17 ps (ss_hot)
-longer at the corner's supply.
-
-Each figure is a Gaussian tail fitted to 10 to 50 samples. Far beyond the
-reach of those samples it states the margin in sigma, not a measured failure
-rate.
+The worst write figure is -81.9, at fs_hot and 1.08 V. At that corner's own
+supply the fast write pulse of 2066 ps lies 19.2 sigma above the mean cell
+flip of 974 ps (sigma 57 ps). The worst fast read figure is -96.3, at fs_hot
+and 1.08 V. The figures at tt and ss_hot equal those of the table above, which
+comes from the same runs.
 
 8. Runs outside the sign-off and figures not measured
 -----------------------------------------------------
@@ -1104,25 +1104,12 @@ holds the command that made it.
      - Command and design
      - Record
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit cd51b57, on 8 cores, in
-       2 h 16 min (792 core-minutes). It ended SIGNOFF PASS for the array
-       and SIGNOFF OPEN for the macro, open only on the read energy, and
-       the three planted faults of the macro were each caught. Its model
-       bench is that of the design as it stands, and its other figures
-       equal those of the CI run of 656041d, but for the invariants and
-       checkerboard.
-     - runs/ci_figures.txt for every figure by corner.
-   * - CI run of 656041d
-     - ``bash .ci/run`` on a clean clone of commit 656041d, on 8 cores, in
-       1 h 13 min (481 core-minutes), with the invariants and checkerboard
-       at looser tolerances and a shorter model bench. It ended SIGNOFF
-       PASS for the array and SIGNOFF FAIL for the macro: the read energy
-       was open as listed, and the model bench's periphery deck stopped at
-       sf_cold, so model_access had no value there. That deck was restored
-       to the one of cd51b57. Every other figure equals that of the CI run
-       of cd51b57 but for the invariants and checkerboard, and the three
-       planted faults of the macro were each caught.
-     - runs/ci_run.log and runs/ci_time.txt for the cost by bench.
+     - ``bash .ci/run`` on a clean clone of commit eceada9, on 8 cores, in
+       1 h 15 min (461 core-minutes). It ended SIGNOFF PASS for the array
+       and SIGNOFF OPEN for the macro, and the four planted faults were each
+       caught.
+     - runs/ci_figures.txt for every figure by corner, runs/ci_run.log,
+       and runs/ci_time.txt for the cost by bench.
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
        1.32 V on commit 94ecec5, before the margin write delay line was

@@ -190,8 +190,8 @@ named here is committed under ``runs/`` with the command that made it.
        scatter of cell states; the other benches start from cells set by
        ``.ic``. Mismatch rows run on short block benches.
      - runs/ci_time.txt, the timed run of ``bash .ci/run`` on a clean
-       clone of 656041d with the cost of each bench (481 core-minutes, 1 h
-       13 min on 8 cores); the invariants and checkerboard run at looser
+       clone of eceada9 with the cost of each bench (461 core-minutes,
+       1 h 15 min on 8 cores); the invariants and checkerboard run at looser
        tolerances (runs/functional_tolerance.txt). The budget is still
        missed, and signoff/pending keeps the row ci_time with its figure.
    * - 20
@@ -202,11 +202,15 @@ named here is committed under ``runs/`` with the command that made it.
        point through a slow ramp and resolved at once; every whole-macro
        bench now sets its cells by ``.ic``. Later stops came from a charge
        tolerance that let the step grow to 1 ns through fast edges, and
-       from KLU; both were removed.
+       from KLU; both were removed. The routed control's flops, which have
+       no reset, sat at mid-supply through the ramp at sf_cold and resolved
+       at once; the access, write and energy benches hold them at zero
+       until the ramp ends. The model bench's periphery deck starts its
+       output latches from ``.ic``.
      - every row measured at sf_cold in the CI run;
        runs/sf_cold_ramp_stop.txt, runs/step_control.txt (the looser
-       charge tolerance against a 20 ps reference) and
-       runs/klu_solver.txt.
+       charge tolerance against a 20 ps reference),
+       runs/klu_solver.txt and runs/write_flip_ss_cold.txt (the flops).
    * - 21
      - serious
      - The CI budget had no room for the model.
@@ -214,12 +218,11 @@ named here is committed under ``runs/`` with the command that made it.
        one process a statistic, and the row that its planted fault aims at
        (model_sense_offset) is held at tt alone.
      - model bench timed at every corner, runs/model_bench_tt.txt, and in
-       the timed CI run of cd51b57 (56 core-minutes for five corners, 10 to
-       12 a corner, over the plan's 5). Shorter block decks took it to 6.1
+       the timed CI run of eceada9 (65 core-minutes for five corners,
+       over the plan's 25). Shorter block decks took it to 6.1 core-minutes
        at tt (runs/model_bench_cost.txt) but stopped at sf_cold in the CI
-       run of 656041d (runs/ci_time.txt), and were reverted. The bench was
-       written after the array was drawn, so it has no timing before
-       extraction.
+       run of 656041d, and were reverted. The bench was written after the
+       array was drawn, so it has no timing before extraction.
    * - 22
      - serious
      - A command bench's header loads no mismatch sections for a row

@@ -147,22 +147,22 @@ Every whole-macro bench now sets each cell and output latch by ``.ic``, to a
 fixed scatter of states in the invariants bench, as mismatch would in
 silicon.
 
-**Timestep too small when the control's flops resolved together.** With
-the kicked write driver (section 9) the write run at sf_cold stopped at
-129.3 ns of its 200 ns ramp, with ngspice naming the OEB pin buffer. Every
-node written near the stop showed the cause. The routed control has no
-reset, 14 of its 15 flops take RESET_B from tie-high cells, and it has no
-mismatch in these runs. From the start of the ramp the Q of each flop and
-each tie-high output therefore sat near half the supply, and most of the
-control's outputs at a tenth to a third of it. Near 0.69 V at sf_cold the 14 tie-high
-cells turned on together and all the flops began to resolve at once. The
-design without the kick met the same event and got through it on a
-different step sequence. The benches on the routed control in transistors
-(access, write, energy and the model bench's access deck) now hold each
-flop's slave latch at zero through the ramp, the state the d_cosim control starts from, as the all-one power-up
-bench holds them at one. Without the kick this moves no figure by more than
-0.6 ps. The switches are generated from the control's netlist, so they name
-every flop (runs/write_flip_ss_cold.txt).
+**Timestep too small when the control's flops resolved together.** With the
+kicked write driver (section 9) the write run at sf_cold stopped at 129.3 ns
+of its 200 ns ramp, with ngspice naming the OEB pin buffer. Every node written
+near the stop showed the cause. The routed control has no reset, 14 of its 15
+flops take RESET_B from tie-high cells, and it has no mismatch in these runs.
+From the start of the ramp the Q of each flop and each tie-high output
+therefore sat near half the supply, and most of the control's outputs at a
+tenth to a third of it. Near 0.69 V at sf_cold the 14 tie-high cells turned on
+together and all the flops began to resolve at once. The design without the
+kick met the same event and got through it on a different step sequence. The
+benches on the routed control in transistors (access, write, energy and the
+model bench's access deck) now hold each flop's slave latch at zero through
+the ramp, the state that the d_cosim control starts from, as the all-one
+power-up bench holds them at one. Without the kick this moves no figure by
+more than 0.6 ps. The switches are generated from the control's netlist, so
+they name every flop (runs/write_flip_ss_cold.txt).
 
 **Full-supply operating point dearer than a ramp.** Started at full supply
 from cells set by ``.ic``, the whole macro's operating point failed dynamic

@@ -36,7 +36,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 656041d (2026-12-23), kept whole in runs/ci_run.log with its cost by bench in runs/ci_time.txt. It took 1 hour 13 minutes on 8 cores (481 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the macro: 25 of its 27 rows were met, the read energy was open as listed in `signoff/pending`, and the model bench's periphery deck of that commit stopped at sf_cold, so the model row had no value there. Commit b4e6b7a restores the model bench's decks of commit cd51b57, so the model row below is that of the CI run of cd51b57 (2026-12-22, runs/ci_figures.txt), where the same decks ran at all five corners; the other rows of the two runs are equal but for the invariants and checkerboard figures, which now run at looser tolerances (runs/functional_tolerance.txt). The four planted faults were caught in both runs. `bash .ci/run` was started again on a clean clone of b4e6b7a; the end of runs/ci_time.txt says how far it got. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C.
+The figures below come from `bash .ci/run` on a clean clone of commit eceada9 (2026-12-23), kept whole in runs/ci_run.log, with every figure by corner in runs/ci_figures.txt and the cost by bench in runs/ci_time.txt. It took 1 h 15 min on 8 cores (461 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro. The four planted faults were caught. The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors, with its flops held at zero through the supply ramp; the invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
@@ -45,15 +45,15 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Invariants, both modes | 0 errors | 0 | every corner, 10 runs | extracted array | met |
 | Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner | extracted array | met |
 | Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | extracted array | met |
-| Read access, fast | 4 ns | 3.284 ns | ss_hot | extracted array | met |
-| Read access, margin | 8 ns | 4.121 ns | ss_hot | extracted array | met |
-| Bitline split, fast | 100 mV | 251.4 mV | sf_cold | extracted array | met |
-| Bitline split, margin | 200 mV | 766.2 mV | sf_cold | extracted array | met |
-| Write margin, fast, 1.08 V, -40 C | 0 ps | 805.1 ps | ff_cold | extracted array | met |
+| Read access, fast | 4 ns | 3.304 ns | ss_hot | extracted array | met |
+| Read access, margin | 8 ns | 4.131 ns | ss_hot | extracted array | met |
+| Bitline split, fast | 100 mV | 254.6 mV | sf_cold | extracted array | met |
+| Bitline split, margin | 200 mV | 773.2 mV | sf_cold | extracted array | met |
+| Write margin, fast, 1.08 V, -40 C | 0 ps | 827.2 ps | ff_cold | extracted array | met |
 | Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
 | Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
-| Read energy, fast, tt | 2 pJ | 3.217 pJ | tt | extracted array | open |
-| Model against transistors, fast access | 15% | 3.99% | ss_hot (2.04 to 3.99% over the five corners, CI run of cd51b57) | model against extracted array | met |
+| Read energy, fast, tt | 2 pJ | 3.233 pJ | tt | extracted array | open |
+| Model against transistors, fast access | 15% | 3.96% | ss_hot (1.82 to 3.96% over the five corners) | model against extracted array | met |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
 | Setup slack, slow and fast, 5% derate | 0 ns | 0.461 ns | | routed control, OpenROAD | met |
@@ -67,30 +67,30 @@ The project's own rows, from the same run, are given below.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Read current of one cell, drawn array | 15 uA or more | 37.21 uA | ss_hot | extracted array |
-| DONE low before the next CE edge, both modes | 1 ns or more | 1.707 ns | ss_hot, fast | extracted array |
-| DONE low before the next CE edge, longest write | 1 ns or more | 1.681 ns | ss_hot at 1.08 V, -40 C | extracted array |
-| Sense amplifier offset, 20 samples | within 100 mV | -28.11 mV | ss_hot | schematic |
-| Sense amplifier offset sigma, 20 samples | 15 mV or less | 11.25 mV | ss_hot | schematic |
-| Write flip of a cell, 10 samples | 1500 ps or less | 1379.9 ps | sf_cold | schematic |
+| DONE low before the next CE edge, both modes | 1 ns or more | 1.769 ns | ss_hot, fast | extracted array |
+| DONE low before the next CE edge, longest write | 1 ns or more | 1.687 ns | ss_hot at 1.08 V, -40 C | extracted array |
+| Sense amplifier offset, 20 samples | within 100 mV | -24.48 mV | ss_hot | schematic |
+| Sense amplifier offset sigma, 20 samples | 15 mV or less | 10.23 mV | ss_hot | schematic |
+| Write flip of a cell, 10 samples | 1500 ps or less | 1178.3 ps | sf_cold | extracted cell, schematic column |
 | START after address and data | 0 ns or more | 0.014 ns | | routed control, OpenROAD |
-| Sense offset, mean and six sigma | 100 mV or less | 61.8 mV | tt | model from schematic sense amplifiers |
+| Sense offset, mean and six sigma | 100 mV or less | 59.20 mV | tt | model from schematic sense amplifiers |
 
 The benches also print the figures that the design review asks for. The ones below come from the same run.
 
 | Figure | Value | Where |
 |---|---|---|
-| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.223, 0.962, 0.394, 0.704 ns | ss_hot, fast |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.221, 0.968, 0.394, 0.720 ns | ss_hot, fast |
 | Same stages, budget of the plan at ss_hot | 1.2, 0.9, 0.4, 0.75 ns | |
 | Wordline to replica wordline skew | -5.2 to -0.9 ps | every corner |
-| DONE's return after CE | 3.23 to 10.35 ns | ff_cold fast to ss_hot margin |
-| Bitline swing at the read wordline fall | 305.1 mV | tt |
-| Write wordline pulse, fast, 1.08 V, -40 C | 1628 to 3103 ps | ff_cold to ss_hot |
-| Write flip, wordline 50% to both nodes within 10% | 823 to 1561 ps | ff_cold to ss_hot at -40 C |
-| Precharge on after write driver off | 671 ps or more | ff_cold, -40 C, 1.08 V |
+| DONE's return after CE | 3.21 to 10.25 ns | ff_cold fast to ss_hot margin |
+| Bitline swing at the read wordline fall | 309.1 mV | tt |
+| Write wordline pulse, fast, 1.08 V, -40 C | 1612 to 3074 ps | ff_cold to ss_hot |
+| Write flip, wordline 50% to both nodes within 10% | 785 to 1333 ps | ff_cold to ss_hot at -40 C |
+| Precharge on after write driver off | 665 ps or more | ff_cold, -40 C, 1.08 V |
 
-Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt: every row is met there except two project bounds, listed below. The read energy is split by block in runs/energy_blocks_tt.txt.
+Records that are not part of CI are kept under `runs/`, each with the command that made it. The crossings of the ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 125 C, ss with the smallest MIM, ff with the largest) are in runs/crossings.txt, run on the design before the last two changes below: every row of the specification is met there. The two project bounds missed there are met by those changes: the sense amplifier's offset sigma at ff, 1.08 V and 125 C is 14.25 mV against 15 mV with its latch pull-ups at 2u/0.2u (runs/sa_offset_ff_hot_low.txt), and the cell flip at ss, 1.08 V and -40 C is 1359.9 ps at worst against 1500 ps with the kicked write driver (runs/write_flip_ss_cold.txt). The read energy is split by block in runs/energy_blocks_tt.txt.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI. In short, these are the read energy (3.22 pJ against 2 pJ, with the control's 1.0 pJ counted), the CI cost (481 core-minutes against 200 in the run of 656041d, about 505 with the model bench as it stands, of which the six checkerboard runs take 291 at 44 to 56 minutes each), the offset sigma of 16.6 mV at the ff_hot_low crossing, and a supply defect of the model bench's flip deck. The cell flip at the ss_cold crossing, 1616 ps against the 1500 ps project bound in the design of the CI run, is 1360 ps at worst with the kicked write driver (runs/write_flip_ss_cold.txt), which came after that run. The inverse and walking patterns and the all-one power-up of the routed control passed at tt (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (3.23 pJ against 2 pJ, with the control's 1.1 pJ counted, three recorded attempts) and the CI cost (461 core-minutes against 200, of which the six checkerboard runs take 255 at 39 to 49 minutes each, five recorded attempts). The inverse and walking patterns and the all-one power-up of the routed control passed at tt on an earlier design (runs/patterns_tt.txt, runs/powerup_ones.txt), and the model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
