@@ -9,7 +9,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: FORCE all netlists layout picture plots cosim gates stimulus logic reset patterns test check clean
+.PHONY: FORCE all netlists layout picture plots cosim gates stimulus logic reset patterns held_read held_edge test check clean
 
 all: netlists layout cosim gates stimulus
 
@@ -147,6 +147,20 @@ $(BUILD)/patterns/%.txt: FORCE all
 	  echo; } > $@
 
 FORCE:
+
+# ------------------------------------------------------------------------------
+#  Held reads after a write
+# ------------------------------------------------------------------------------
+
+# A write into row 0 and a read of row 1 in the same column, with the read's
+# CE edge inside the write's DONE-high window (held_read) or moved across
+# DONE's rise (held_edge), at ss_hot and sf_cold. Each first finds DONE's
+# rise and fall at both corners with the read a cycle later, places the read
+# edges from them, runs two at a time and writes its record in runs/.
+HELD_OUT ?= $(BUILD)/held
+
+held_read held_edge: all
+	python3 -m veecap.held_runs $(subst held_,,$@) $(HELD_OUT)
 
 # ------------------------------------------------------------------------------
 #  Tests and sign-off

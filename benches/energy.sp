@@ -1,5 +1,5 @@
 * ==============================================================================
-*  energy.sp   supply energy of one read access
+*  energy.sp   supply energy of a read and a deselected cycle
 * ==============================================================================
 
 .param vdd=1.2 mode=0

@@ -99,18 +99,28 @@ def test_access_fails_when_q_does_not_toggle():
         access.measure_table(access_table(patterns.access(), q_toggles=False), patterns.access())
 
 
-def write_table(cycles, flip_at=1.0e-9, release=(2.0e-9, 2.3e-9, 2.6e-9)):
+def write_table(cycles, flip_at=1.0e-9, release=(2.0e-9, 2.3e-9, 2.6e-9), slow_column=11):
+    """Cells of the last write flip in the direction its data gives, at flip_at
+    after the wordline, and the cell of slow_column takes twice as long."""
     time, table = base(cycles)
     index = max(i for i, c in enumerate(cycles) if c.op == "write")
     begin = TSTART + index * TCYC
     table["wl15"] = edge(time, begin + 1e-9) - edge(time, begin + 1e-9 + release[0])
     table["wen"] = edge(time, begin + 0.9e-9) - edge(time, begin + 1e-9 + release[1])
     table["pchb"] = edge(time, begin + 0.8e-9) - edge(time, begin + 1e-9 + release[2])
-    for column in (3, 7, 11, 15):
-        moment = begin + 1e-9 + flip_at * (1 + (column == 11))
-        table[f"q{column}"] = edge(time, moment, rising=False, width=200e-12)
-        table[f"qb{column}"] = edge(time, moment, rising=True, width=200e-12)
+    for bit, column in enumerate((3, 7, 11, 15)):
+        moment = begin + 1e-9 + flip_at * (1 + (column == slow_column))
+        rising = bool(cycles[index].data >> bit & 1)
+        table[f"q{column}"] = edge(time, moment, rising=rising, width=200e-12)
+        table[f"qb{column}"] = edge(time, moment, rising=not rising, width=200e-12)
     return table
+
+
+def test_write_pattern_flips_both_ways_in_one_word():
+    writes = [cycle for cycle in patterns.write_opposite() if cycle.op == "write"]
+    assert writes[-1].addr == writes[-2].addr
+    assert writes[-1].data == writes[-2].data ^ 0xF
+    assert 0 < writes[-1].data < 0xF
 
 
 def test_write_margin_takes_the_slowest_cell_and_earliest_release():
@@ -120,6 +130,18 @@ def test_write_margin_takes_the_slowest_cell_and_earliest_release():
     assert figures["flip_ps"] == pytest.approx(1280, abs=5)
     assert figures["write_margin_ps"] == pytest.approx(720, abs=5)
     assert figures["wl_pulse_ps"] == pytest.approx(2000, abs=5)
+
+
+# Column 11 holds bit 2, which falls, and column 7 bit 1, which rises
+@pytest.mark.parametrize("slow_column, slow, fast", [(11, "fall", "rise"), (7, "rise", "fall")])
+def test_write_margin_of_each_polarity_in_either_order(slow_column, slow, fast):
+    cycles = patterns.write_opposite()
+    figures = write.measure_table(write_table(cycles, flip_at=0.6e-9, slow_column=slow_column), cycles)
+    assert figures[f"flip_{slow}_ps"] == pytest.approx(1280, abs=5)
+    assert figures[f"flip_{fast}_ps"] == pytest.approx(680, abs=5)
+    assert figures[f"write_margin_{slow}_ps"] == pytest.approx(720, abs=5)
+    assert figures[f"write_margin_{fast}_ps"] == pytest.approx(1320, abs=5)
+    assert figures["write_margin_ps"] == pytest.approx(720, abs=5)
 
 
 def test_write_margin_with_precharge_first():
@@ -137,25 +159,91 @@ def test_write_margin_negative_when_late():
 def test_cell_that_does_not_flip_fails():
     cycles = patterns.write_opposite()
     table = write_table(cycles)
-    table["q7"][:] = VDD
+    table["q7"][:] = 0.0
     with pytest.raises(waves.WaveError):
         write.measure_table(table, cycles)
 
 
-def test_read_energy_of_known_current():
-    cycles = patterns.energy()
+def test_cell_that_flips_the_wrong_way_fails():
+    cycles = patterns.write_opposite()
+    table = write_table(cycles)
+    table["q3"], table["qb3"] = table["qb3"], table["q3"]
+    with pytest.raises(waves.WaveError):
+        write.measure_table(table, cycles)
+
+
+def test_write_of_one_polarity_fails():
+    cycles = [patterns.idle(), patterns.write(0x3F, 0xF), patterns.write(0x3F, 0x0), patterns.read(0x3F), patterns.idle()]
+    with pytest.raises(waves.WaveError):
+        write.measure_table(write_table(cycles), cycles)
+
+
+def energy_table(cycles, read_amps=1e-3, idle_amps=0.25e-3):
+    """read_amps for 1 ns in the last read, idle_amps for 2 ns in the deselected
+    cycle after it, and 2 mA for 1 ns in the cycles on either side, which must not count."""
     time, table = base(cycles)
     index = max(i for i, c in enumerate(cycles) if c.op == "read")
     begin = TSTART + index * TCYC
-    # 1 mA for 1 ns inside the cycle and 2 mA for 1 ns in the cycle before: 1.2 pJ
-    table["ivdd"] = -1e-3 * ((time >= begin + 2e-9) & (time < begin + 3e-9)) - 2e-3 * ((time >= begin - 5e-9) & (time < begin - 4e-9))
+    table["ivdd"] = -(read_amps * ((time >= begin + 2e-9) & (time < begin + 3e-9))
+                      + idle_amps * ((time >= begin + TCYC + 4e-9) & (time < begin + TCYC + 6e-9))
+                      + 2e-3 * ((time >= begin - 5e-9) & (time < begin - 4e-9))
+                      + 2e-3 * ((time >= begin + 2 * TCYC + 2e-9) & (time < begin + 2 * TCYC + 3e-9)))
     table["wl5"] = edge(time, begin + 1e-9) - edge(time, begin + 1.6e-9)
     for column in range(16):
         table[f"bl{column}"] = np.full_like(time, VDD)
         table[f"blb{column}"] = np.full_like(time, VDD - 0.2 * (column == 5))
-    figures = energy.measure_table(table, cycles)
+    return table
+
+
+def test_read_energy_of_known_current():
+    cycles = patterns.energy()
+    figures = energy.measure_table(energy_table(cycles), cycles)
     assert figures["read_pj"] == pytest.approx(1.2, rel=0.02)
     assert figures["bitline_swing_mv"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("read_amps, idle_amps", [(1e-3, 0.25e-3), (0.25e-3, 1e-3)])
+def test_idle_energy_of_known_current_in_either_order(read_amps, idle_amps):
+    cycles = patterns.energy()
+    figures = energy.measure_table(energy_table(cycles, read_amps, idle_amps), cycles)
+    # 1 mA for 1 ns at 1.2 V is 1.2 pJ, and 0.25 mA for 2 ns is 0.6 pJ
+    assert figures["read_pj"] == pytest.approx(1.2e3 * read_amps, rel=0.02)
+    assert figures["idle_pj"] == pytest.approx(2.4e3 * idle_amps, rel=0.02)
+
+
+def test_energy_pattern_toggles_every_address_pin_into_the_idle_cycle():
+    cycles = patterns.energy()
+    last = max(i for i, c in enumerate(cycles) if c.op == "read")
+    read, idle, after = cycles[last], cycles[last + 1], cycles[last + 2]
+    assert (read.addr, cycles[last - 1].addr) == (0x15, 0x2A)
+    assert idle.op == after.op == "idle"
+    assert read.addr ^ idle.addr == idle.addr ^ after.addr == 0x3F
+    assert idle.data != read.data and after.data != idle.data
+
+
+def test_energy_without_idle_cycle_fails():
+    cycles = patterns.energy()
+    last = max(i for i, c in enumerate(cycles) if c.op == "read")
+    table = energy_table(cycles)
+    with pytest.raises(waves.WaveError):
+        energy.measure_table(table, cycles[:last + 1])
+
+
+def test_energy_of_run_that_ends_in_the_idle_cycle_fails():
+    cycles = patterns.energy()
+    last = max(i for i, c in enumerate(cycles) if c.op == "read")
+    table = energy_table(cycles)
+    short = table["time"] < TSTART + (last + 1.5) * TCYC
+    with pytest.raises(waves.WaveError):
+        energy.measure_table({name: values[short] for name, values in table.items()}, cycles)
+
+
+def test_energy_without_supply_current_fails():
+    cycles = patterns.energy()
+    table = energy_table(cycles)
+    del table["ivdd"]
+    with pytest.raises(waves.WaveError):
+        energy.measure_table(table, cycles)
 
 
 # ------------------------------------------------------------------------------

@@ -22,6 +22,19 @@ def read_window(table, cycles):
     return index, begin, end
 
 
+def idle_window(table, cycles):
+    """Start and end of the first deselected cycle after the last read."""
+    tcyc, tstart = timing(table)
+    last_read, _, _ = read_window(table, cycles)
+    following = [number for number, cycle in enumerate(cycles) if cycle.op == "idle" and number > last_read]
+    if not following:
+        raise waves.WaveError("no deselected cycle follows the last read")
+    begin, end = tstart + following[0] * tcyc, tstart + (following[0] + 1) * tcyc
+    if end > table["time"][-1]:
+        raise waves.WaveError("the run ends before the deselected cycle does")
+    return begin, end
+
+
 def supply_energy(time, supply, current, begin, end):
     """Energy of the supply into a load that draws current, over [begin, end]."""
     window = (time >= begin) & (time <= end)
@@ -29,12 +42,14 @@ def supply_energy(time, supply, current, begin, end):
 
 
 def measure_table(table, cycles):
-    """Supply energy of the last read cycle and the bitline swing at wordline fall."""
+    """Supply energy of the last read cycle and of the deselected cycle after
+    it, and the bitline swing at wordline fall."""
     time, supply = table["time"], vector(table, "vdd")
     index, begin, end = read_window(table, cycles)
 
     # ngspice gives a source's current into its positive node, so the load draws -i
     energy = supply_energy(time, supply, -vector(table, "ivdd"), begin, end)
+    idle = supply_energy(time, supply, -vector(table, "ivdd"), *idle_window(table, cycles))
 
     addr = cycles[index].addr
     wordline = vector(table, f"wl{addr >> 2}")
@@ -44,7 +59,7 @@ def measure_table(table, cycles):
         raise waves.WaveError("the wordline does not fall in the read")
     swing = max(rail - min(waves.at(time, vector(table, f"bl{column}"), fall), waves.at(time, vector(table, f"blb{column}"), fall))
                 for column in selected_columns(addr))
-    return {"read_pj": energy * 1e12, "bitline_swing_mv": swing * 1e3}
+    return {"read_pj": energy * 1e12, "idle_pj": idle * 1e12, "bitline_swing_mv": swing * 1e3}
 
 
 def block_energies(table, cycles, blocks):
