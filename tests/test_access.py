@@ -179,15 +179,17 @@ def test_write_of_one_polarity_fails():
 
 
 def energy_table(cycles, read_amps=1e-3, idle_amps=0.25e-3):
-    """read_amps for 1 ns in the last read, idle_amps for 2 ns in the deselected
-    cycle after it, and 2 mA for 1 ns in the cycles on either side, which must not count."""
+    """read_amps for 1 ns in the last read, idle_amps for 2 ns in the busy
+    deselected cycle two cycles later, and 2 mA for 1 ns in the cycle before
+    the read, in the quiet cycle after it and in the last cycle, which must not count."""
     time, table = base(cycles)
     index = max(i for i, c in enumerate(cycles) if c.op == "read")
     begin = TSTART + index * TCYC
     table["ivdd"] = -(read_amps * ((time >= begin + 2e-9) & (time < begin + 3e-9))
-                      + idle_amps * ((time >= begin + TCYC + 4e-9) & (time < begin + TCYC + 6e-9))
+                      + idle_amps * ((time >= begin + 2 * TCYC + 4e-9) & (time < begin + 2 * TCYC + 6e-9))
                       + 2e-3 * ((time >= begin - 5e-9) & (time < begin - 4e-9))
-                      + 2e-3 * ((time >= begin + 2 * TCYC + 2e-9) & (time < begin + 2 * TCYC + 3e-9)))
+                      + 2e-3 * ((time >= begin + TCYC + 2e-9) & (time < begin + TCYC + 3e-9))
+                      + 2e-3 * ((time >= begin + 3 * TCYC + 2e-9) & (time < begin + 3 * TCYC + 3e-9)))
     table["wl5"] = edge(time, begin + 1e-9) - edge(time, begin + 1.6e-9)
     for column in range(16):
         table[f"bl{column}"] = np.full_like(time, VDD)
@@ -211,29 +213,30 @@ def test_idle_energy_of_known_current_in_either_order(read_amps, idle_amps):
     assert figures["idle_pj"] == pytest.approx(2.4e3 * idle_amps, rel=0.02)
 
 
-def test_energy_pattern_toggles_every_address_pin_into_the_idle_cycle():
+def test_energy_pattern_keeps_the_read_and_toggles_every_pin_in_the_idle_cycle():
     cycles = patterns.energy()
     last = max(i for i, c in enumerate(cycles) if c.op == "read")
-    read, idle, after = cycles[last], cycles[last + 1], cycles[last + 2]
-    assert (read.addr, cycles[last - 1].addr) == (0x15, 0x2A)
-    assert idle.op == after.op == "idle"
-    assert read.addr ^ idle.addr == idle.addr ^ after.addr == 0x3F
-    assert idle.data != read.data and after.data != idle.data
+    assert (cycles[last - 1].addr, cycles[last].addr) == (0x2A, 0x15)
+    quiet, busy, after = cycles[last + 1:last + 4]
+    assert quiet == patterns.idle()
+    assert busy.op == after.op == "idle"
+    assert quiet.addr ^ busy.addr == busy.addr ^ after.addr == 0x3F
+    assert quiet.data ^ busy.data == busy.data ^ after.data == 0xF
 
 
-def test_energy_without_idle_cycle_fails():
+def test_energy_without_busy_idle_cycle_fails():
     cycles = patterns.energy()
     last = max(i for i, c in enumerate(cycles) if c.op == "read")
     table = energy_table(cycles)
     with pytest.raises(waves.WaveError):
-        energy.measure_table(table, cycles[:last + 1])
+        energy.measure_table(table, cycles[:last + 2])
 
 
 def test_energy_of_run_that_ends_in_the_idle_cycle_fails():
     cycles = patterns.energy()
     last = max(i for i, c in enumerate(cycles) if c.op == "read")
     table = energy_table(cycles)
-    short = table["time"] < TSTART + (last + 1.5) * TCYC
+    short = table["time"] < TSTART + (last + 2.5) * TCYC
     with pytest.raises(waves.WaveError):
         energy.measure_table({name: values[short] for name, values in table.items()}, cycles)
 

@@ -23,12 +23,15 @@ def read_window(table, cycles):
 
 
 def idle_window(table, cycles):
-    """Start and end of the first deselected cycle after the last read."""
+    """Start and end of the first deselected cycle after the last read that
+    follows another deselected cycle with other address or data."""
     tcyc, tstart = timing(table)
     last_read, _, _ = read_window(table, cycles)
-    following = [number for number, cycle in enumerate(cycles) if cycle.op == "idle" and number > last_read]
+    following = [number for number in range(last_read + 2, len(cycles))
+                 if cycles[number].op == cycles[number - 1].op == "idle"
+                 and (cycles[number].addr, cycles[number].data) != (cycles[number - 1].addr, cycles[number - 1].data)]
     if not following:
-        raise waves.WaveError("no deselected cycle follows the last read")
+        raise waves.WaveError("no busy deselected cycle follows the last read")
     begin, end = tstart + following[0] * tcyc, tstart + (following[0] + 1) * tcyc
     if end > table["time"][-1]:
         raise waves.WaveError("the run ends before the deselected cycle does")

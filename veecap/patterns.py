@@ -147,11 +147,12 @@ def write_opposite():
 
 
 def energy():
-    """The last read is integrated, and then the deselected cycle after it.
+    """The last read is integrated, and the busy deselected cycle after it.
 
-    Every address bit and two data bits toggle into the deselected cycle,
-    and all of them again within it."""
-    return [idle(), write(0x15, 0x5), read(0x2A), read(0x15), idle(0x2A, 0xA), idle(0x15, 0x5)]
+    The cycle after the read is as quiet as ever, so that the read's own
+    figure stays comparable. Every address and data pin then changes into
+    the busy cycle and again within it."""
+    return [idle(), write(0x15, 0x5), read(0x2A), read(0x15), idle(), idle(0x3F, 0xF), idle()]
 
 
 def held_read():
