@@ -318,3 +318,15 @@ at gear and Sparse 1.3, which read the access 2.8% long.
 benches had passed, because its check looked for one figure a line while
 ``signoff sim`` prints a run's figures on one line. The check now matches
 that line (runs/patterns_tt.txt).
+
+11. Held reads and bench repairs
+--------------------------------
+
+**Pin bridge load that was never applied.** The pin bridge was given
+``input_load=2f`` against a 1 pF default load (section 4). The adc_bridge of
+ngspice has no input load parameter, so every d_cosim run logged
+"MIF: unrecognized parameter (input_load) - ignored" and no load was ever
+set. The bridge's inputs are driven by the sources that scale each pin
+buffer's output by the supply, so none is wanted. The parameter and its
+comment are removed, and a d_cosim run of the invariants bench at tt logs no
+unrecognized parameter (runs/cosim_warnings_tt.txt).
