@@ -124,7 +124,8 @@ def test_held_stimulus_places_the_read_edge_and_its_pins():
 # ------------------------------------------------------------------------------
 
 def run_at(offset, rose, q_read=0xF):
-    return {"folder": None, "figures": {"edge_after_done_ps": offset, "wordline_rose": rose, "q_read": q_read,
+    return {"folder": None, "figures": {"edge_ns": 6 + offset * 1e-3, "edge_after_done_ps": offset,
+                                        "wordline_rose": rose, "q_read": q_read,
                                         "read_errors": 0 if q_read == 0xF else 4, "written_word": 0,
                                         "read_word_cells": 0xF}}
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import textwrap
 import re
 import subprocess
@@ -15,10 +16,14 @@ BENCH = "held_read"
 CORNERS = ["ss_hot", "sf_cold"]
 CONTENT = 0xF
 
-# Read edges against DONE's rise in the write, in ps
+# Read edges against DONE's rise in the write, in ps. Past the last step a
+# lost read is followed further out, up to DONE's fall, and neighbouring
+# edges of different result are split until they are RESOLUTION apart.
 STEP = 50
 OFFSETS = [STEP * number for number in range(-4, 7)]
-REFINE = 2
+FURTHER = [500, 900, 1300, 1700, 2100]
+RESOLUTION = 25
+ROUNDS = 8
 
 RECORDS = {"read": Path("runs/held_read.txt"), "edge": Path("runs/held_edge.txt")}
 TARGETS = {"read": "held_read", "edge": "held_edge"}
@@ -79,25 +84,38 @@ def calibrate(out, jobs):
     return found, status
 
 
-def sweep(out, corner, jobs, rise, offsets):
-    runs, status = simulate(out, [corner], jobs, [rise + offset * 1e-3 for offset in offsets])
-    return runs, status
+def offset(run):
+    return run["figures"]["edge_after_done_ps"]
 
 
-def refine(out, corner, jobs, rise, runs):
-    """Halves the step between neighbouring reads of different outcome, REFINE times."""
-    status = 0
-    for round_number in range(REFINE):
-        ordered = sorted((run for run in runs if run["figures"]), key=lambda run: run["figures"]["edge_after_done_ps"])
+def measured(runs):
+    """Runs with figures, in the order of their read edges."""
+    return sorted((run for run in runs if run["figures"]), key=lambda run: run["figures"]["edge_ns"])
+
+
+def search(out, corner, jobs, rise, fall):
+    """Steps across DONE's rise, then further out while the read is lost, then splits."""
+    runs, status = simulate(out / "steps", [corner], jobs, [rise + step * 1e-3 for step in OFFSETS])
+    for number, step in enumerate(FURTHER):
+        ordered = measured(runs)
+        if not ordered or outcome(ordered[-1]["figures"]) != "lost" or step * 1e-3 > fall - rise:
+            break
+        found, code = simulate(out / f"further{number + 1}", [corner], jobs, [rise + step * 1e-3])
+        runs, status = runs + found, status or code
+    for number in range(ROUNDS):
+        ordered = measured(runs)
         middles = []
         for first, second in zip(ordered, ordered[1:]):
-            if outcome(first["figures"]) != outcome(second["figures"]):
+            gap = (second["figures"]["edge_ns"] - first["figures"]["edge_ns"]) * 1e3
+            split = outcome(first["figures"]) != outcome(second["figures"]) and gap > RESOLUTION + 1
+            inside = offset(first) > OFFSETS[0] - RESOLUTION and offset(second) < OFFSETS[-1] + RESOLUTION
+            coarse = number == 0 and inside and offset(second) - offset(first) > STEP
+            if split or coarse:
                 middles.append(0.5 * (first["figures"]["edge_ns"] + second["figures"]["edge_ns"]))
         if not middles:
             break
-        found, code = simulate(out / f"refine{round_number + 1}", [corner], jobs, middles)
-        runs += found
-        status = status or code
+        found, code = simulate(out / f"split{number + 1}", [corner], jobs, middles)
+        runs, status = runs + found, status or code
     return runs, status
 
 
@@ -116,7 +134,7 @@ def placeholder(path, out):
 def run_table(runs, out):
     lines = ["  edge after   edge after   wordline   Q before   Q after   bitlines at wordline   result   run folder",
              "  write (ns)   DONE (ps)    rose       read       read      rise, low/high (mV)"]
-    ordered = sorted(runs, key=lambda run: run["figures"]["edge_after_done_ps"] if run["figures"] else 1e9)
+    ordered = measured(runs) + [run for run in runs if not run["figures"]]
     for run in ordered:
         figures = run["figures"]
         if figures is None:
@@ -136,7 +154,7 @@ def word(value):
 
 def window(runs):
     """Sentences on the window of lost reads, from the runs ordered by their edge."""
-    ordered = sorted((run["figures"] for run in runs if run["figures"]), key=lambda figures: figures["edge_after_done_ps"])
+    ordered = [run["figures"] for run in measured(runs)]
     kinds = [outcome(figures) for figures in ordered]
     edges = [figures["edge_after_done_ps"] for figures in ordered]
     if "lost" not in kinds:
@@ -195,11 +213,17 @@ ramp, in fast mode at 10 ns cycles.
 A calibration run at each corner puts the read one cycle after the write
 and gives DONE's rise after the write's CE edge (50% points at the CE pin
 and at DONE). The read's edge is then placed from 200 ps before to 300 ps
-after that rise in steps of 50 ps, and the step between two neighbouring
-edges of different result is halved twice more, to 12.5 ps. Each edge is
-given against DONE's rise in its own run. A read is served when its
-wordline rose, Q reads 0xF one cycle after the edge and both words hold
-their data at the end; it is lost when WL1 never rose.
+after that rise in steps of 50 ps. While the read at the latest edge is
+lost, further edges are run at 500, 900, 1300, 1700 and 2100 ps, up to
+DONE's fall. Neighbouring edges of different result are then split until
+they are 25 ps apart or less. The read edge moves DONE's rise by a few tens
+of ps, so any step over 50 ps between -200 and +300 ps, taken against
+DONE's rise in each run, is split once as well. Each edge is given against
+DONE's rise in its own run, and the runs are listed in the order of their
+edges after the write's. A read is
+served when its wordline rose, Q reads 0xF one cycle after the edge and
+both words hold their data at the end. It is lost when WL1 never rose, and
+wrong otherwise.
 """,
 }
 
@@ -239,17 +263,20 @@ def main():
     out = top / options.kind
 
     calibration, status = calibrate(out, options.jobs)
-    results = {}
-    for corner in CORNERS:
+
+    # Each corner goes its own way, with its share of the cores
+    def run_corner(corner):
         figures = calibration[corner]
         rise, fall = figures["done_rise_ns"], figures["done_fall_ns"]
+        jobs = max(1, options.jobs // len(CORNERS))
         if options.kind == "read":
-            runs, code = simulate(out / corner, [corner], options.jobs, [0.5 * (rise + fall)])
-        else:
-            runs, code = sweep(out / corner / "sweep", corner, options.jobs, rise, OFFSETS)
-            runs, more = refine(out / corner, corner, options.jobs, rise, runs)
-            code = code or more
-        results[corner] = runs
+            return simulate(out / corner, [corner], jobs, [0.5 * (rise + fall)])
+        return search(out / corner, corner, jobs, rise, fall)
+
+    with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+        done = dict(zip(CORNERS, pool.map(run_corner, CORNERS)))
+    results = {corner: runs for corner, (runs, _) in done.items()}
+    for _, code in done.values():
         status = status or code
     write_record(options.kind, top, calibration, results, status)
     if status or any(run["figures"] is None for runs in results.values() for run in runs):
