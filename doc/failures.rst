@@ -330,3 +330,29 @@ set. The bridge's inputs are driven by the sources that scale each pin
 buffer's output by the supply, so none is wanted. The parameter and its
 comment are removed, and a d_cosim run of the invariants bench at tt logs no
 unrecognized parameter (runs/cosim_warnings_tt.txt).
+
+**CE edge lost around DONE's rise.** A write of 0x0 into word 0x00 followed
+by a read of word 0x04 (row 1, the same column) loses the read with no trace
+when the read's CE edge reaches the pin from before DONE's rise in the write
+to 210 to 232 ps after it at ss_hot, and to 127 to 157 ps after it at
+sf_cold: START never rises again, no wordline rises and Q keeps its old word
+(runs/held_edge.txt, extracted array, schematic periphery, routed control in
+transistors). Every edge run from 200 ps before DONE's rise on was lost, so
+the window opens earlier. The control sets request to the complement of
+acknowledge on an edge that finds DONE low, and acknowledge takes the
+pending request only at DONE's rise, so an edge that reaches the request
+flop before acknowledge has changed leaves request as it was, and DONE's
+rise then acknowledges both cycles at once. The window is still open. Its
+fix lies in the control's request logic, and make held_edge repeats the
+record on any design.
+
+**Write end shortened by a held edge.** In the same runs, an edge that
+arrives while the write's DONE is high loads the input registers at once,
+and DONE then falls about 1.38 ns after that edge at ss_hot (1.12 ns at
+sf_cold) rather than 2.14 ns after its rise (1.69 ns at sf_cold). The held
+read still found every bitline of the column above the supply when its
+wordline rose, at 1103.8 mV at ss_hot (1.08 V) with the edge 232 ps after
+DONE's rise, and read 0xF (runs/held_edge.txt, runs/held_read.txt), so no
+read failed. The recovery of the written bitline asked about for a held read
+is therefore not a failure on this design, but the end of a cycle follows
+registers that the next edge may change.

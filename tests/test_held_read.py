@@ -147,3 +147,10 @@ def test_window_edges_in_any_order():
 
 def test_no_window_when_every_read_is_served():
     assert held_runs.window([run_at(-50, 1), run_at(50, 1)]) == ["No read was lost between -50.0 and +50.0 ps."]
+
+
+def test_window_that_opens_before_the_first_edge_says_so():
+    runs = [run_at(-200, 0, 0), run_at(-150, 0, 0), run_at(100, 1)]
+    lines = held_runs.window(runs)
+    assert "from -200.0 to -150.0 ps" in lines[0] and "before the first edge run" in lines[0]
+    assert lines[1].startswith("The earliest edge run was lost as well")

@@ -132,17 +132,19 @@ def placeholder(path, out):
 
 
 def run_table(runs, out):
-    lines = ["  edge after   edge after   wordline   Q before   Q after   bitlines at wordline   result   run folder",
-             "  write (ns)   DONE (ps)    rose       read       read      rise, low/high (mV)"]
+    lines = ["  edge after   edge after   DONE fall    wordline   Q before   Q after   bitlines at wordline   result   run folder",
+             "  write (ns)   DONE (ps)    after        rose       read       read      rise, low/high (mV)",
+             "                            write (ns)"]
     ordered = measured(runs) + [run for run in runs if not run["figures"]]
     for run in ordered:
         figures = run["figures"]
         if figures is None:
-            lines.append(f"  {'':10}   {'':10}   {'':8}   {'':8}   {'':7}   {'':21}   no figures   {placeholder(run['folder'], out)}")
+            lines.append(f"  {'':10}   {'':10}   {'':10}   {'':8}   {'':8}   {'':7}   {'':21}   no figures   "
+                         f"{placeholder(run['folder'], out)}")
             continue
         levels = (f"{figures['bitline_min_mv']:.1f}/{figures['bitline_max_mv']:.1f}"
                   if "bitline_min_mv" in figures else "none")
-        lines.append(f"  {figures['edge_ns']:10.3f}   {figures['edge_after_done_ps']:+10.1f}   "
+        lines.append(f"  {figures['edge_ns']:10.3f}   {figures['edge_after_done_ps']:+10.1f}   {figures['done_fall_ns']:10.3f}   "
                      f"{'yes' if figures['wordline_rose'] else 'no':8}   {word(figures['q_before']):8}   "
                      f"{word(figures['q_read']):7}   {levels:21}   {outcome(figures):6}   {placeholder(run['folder'], out)}")
     return lines
@@ -166,6 +168,8 @@ def window(runs):
     closing = (f"before the edge at {edges[last + 1]:+.1f} ps ({kinds[last + 1]})" if last + 1 < len(kinds) else "after the last edge run")
     lines.append(f"Reads lost from {edges[first]:+.1f} to {edges[last]:+.1f} ps after DONE's rise. "
                  f"The window opens {opening} and closes {closing}.")
+    if not first:
+        lines.append("The earliest edge run was lost as well, so the window opens before it. Earlier edges were not run.")
     inside = kinds[first:last + 1]
     if any(kind != "lost" for kind in inside):
         lines.append("Runs inside that span that were not lost: "
