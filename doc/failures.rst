@@ -337,8 +337,9 @@ when the read's CE edge reaches the pin from before DONE's rise in the write
 to 210 to 232 ps after it at ss_hot, and to 127 to 157 ps after it at
 sf_cold: START never rises again, no wordline rises and Q keeps its old word
 (runs/held_edge.txt, extracted array, schematic periphery, routed control in
-transistors). Every edge run from 200 ps before DONE's rise on was lost, so
-the window opens earlier. The control sets request to the complement of
+transistors). Edges 1.04 and 1.82 ns before DONE's rise at ss_hot were lost
+too (runs/held_edge_early_ss_hot.txt), so the window opens inside the write's
+own cycle. The control sets request to the complement of
 acknowledge on an edge that finds DONE low, and acknowledge takes the
 pending request only at DONE's rise, so an edge that reaches the request
 flop before acknowledge has changed leaves request as it was, and DONE's
