@@ -318,3 +318,38 @@ at gear and Sparse 1.3, which read the access 2.8% long.
 benches had passed, because its check looked for one figure a line while
 ``signoff sim`` prints a run's figures on one line. The check now matches
 that line (runs/patterns_tt.txt).
+
+11. Access control clocking
+---------------------------
+
+**Edge lost just after DONE rose.** A selected edge that reached the pin
+54 to 72 ps after DONE rose was dropped on the routed control: request took
+its next state from DONE and acknowledge, both in motion at that instant, and
+kept its old value. Request now toggles on each selected edge and its next
+state depends on neither while a cycle ends, so DONE clocks acknowledge long
+before request can change.
+
+**Output gates on the slowest path.** The first cut with clock-gated input
+registers made their outputs known after reset by an AND with active on each
+of the twelve nets. active then fanned out through a buffer tree and a gate
+to every port, which was the slowest path of the flow, and the resizer took
+the output buffers to sg13g2_buf_8. The registers are now cleared instead,
+from active and a latch of CSB.
+
+**Clear released with the clock.** Clearing the registers from active alone
+released them at the first selected edge after a deselected one, just as
+the gated clock arrived, a recovery failure. The clear now lets go while CE
+is low, through a latch that follows CSB then.
+
+**Clock gates balanced as macros.** Clock tree synthesis took the clock gates
+for macros and delayed the flops on CE by four buffers to match them, which
+put 0.5 ns on CE to START. The tree is built without insertion delay.
+
+**START ahead of the gated address.** The clock gate puts about 0.25 ns on
+the address path at the slow corner, so START's earliest arrival came 0.10
+to 0.16 ns before the latest address and data. A delay cell on active ahead
+of the START gate left request's own path to START as early, and the resizer
+removed the cell as a buffer that no constraint needs. Clocking request
+through a gate too keeps the order but puts START about 1.5 ns after CE at
+the slow corner, over its budget. Keeping START's buffer at sg13g2_buf_1
+brings the order to -0.098 ns, which is not yet met.

@@ -9,16 +9,22 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/veecap_ctrl.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
 
 # Both corners are repaired, so hold holds at the fast one too
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Fanout limit of the kit's Liberty binds the clock tree. Only CE gets one:
-# DONE clocks one flop and gates START, and a tree of six buffers on it cost
-# about 0.13 pJ a read and delayed acknowledge.
+# Only CE gets a clock tree: DONE clocks one flop and gates START, and a tree
+# of six buffers on it cost about 0.13 pJ a read and delayed acknowledge. CE
+# itself clocks two flops, a latch and three clock gates. Its tree of three
+# sg13g2_buf_2 is 0.1 ns faster at the slow corner than one of sg13g2_buf_1,
+# which START's budget needed. Without -no_insertion_delay the tree delayed
+# the flops by four buffers to match the clock gates, which it takes for
+# macros.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-                  -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load
+                  -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load \
+                  -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -no_insertion_delay
 
 # The kit's power ring wants a core of 100 um, 20 um inside the die
 export DIE_AREA         = 0 0 140 140

@@ -22,39 +22,114 @@ module veecap_ctrl (
     output logic       oe
 );
 
+    // Clock gates
+
+    // The address and mode registers are clocked by selected edges only,
+    // and the data registers by write edges only. Each gate latches its
+    // enable while CE is low, so CSB and WEB have the same setup as the
+    // registers' inputs. The selected edges have two gates of four loads
+    // each, since one gate of nine gave a clock edge slow enough to put the
+    // row address after START.
+    logic selected, writing, select_clock, address_clock, write_clock;
+
+    assign selected = ~csb;
+    assign writing  = ~csb & ~web;
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 select_gate  (.GCLK(select_clock),  .CLK(ce), .GATE(selected));
+    sg13g2_lgcp_1 address_gate (.GCLK(address_clock), .CLK(ce), .GATE(selected));
+    sg13g2_lgcp_1 write_gate   (.GCLK(write_clock),   .CLK(ce), .GATE(writing));
+`else
+    logic select_enable, write_enable;
+
+    always_latch begin
+        if (!ce) begin
+            select_enable = selected;
+            write_enable  = writing;
+        end
+    end
+
+    assign select_clock  = ce & select_enable;
+    assign address_clock = ce & select_enable;
+    assign write_clock   = ce & write_enable;
+`endif
+
+    // Idle clear
+
+    // A deselected edge clears active, and from then on the registers below
+    // are held at zero, so that every output and state bit is known after
+    // the two deselected edges of reset. armed follows CSB while CE is low,
+    // so the clear lets go before a selected edge, with the whole low phase
+    // of CE as its recovery time, and never comes on while a cycle runs.
+    logic active, armed, running;
+
+    always_ff @(posedge ce)
+        active <= ~csb;
+
+`ifdef SYNTHESIS
+    sg13g2_dllrq_1 arm_latch (.Q(armed), .D(selected), .GATE_N(ce), .RESET_B(1'b1));
+`else
+    always_latch begin
+        if (!ce)
+            armed = selected;
+    end
+`endif
+
+    assign running = active | armed;
+
     // Input registers
 
-    // These load at every edge, deselected or not, so that two deselected
-    // cycles leave no register unknown; a deselected cycle raises no
-    // wordline, so the new values disturb nothing.
-    always_ff @(posedge ce) begin
-        we         <= ~web & ~csb;
-        mode_r     <= mode;
-        row_addr   <= addr[5:2];
-        col_addr   <= addr[1:0];
-        write_data <= din;
+    always_ff @(posedge select_clock or negedge running) begin
+        if (!running) begin
+            we       <= 1'b0;
+            mode_r   <= 1'b0;
+            col_addr <= 2'h0;
+        end else begin
+            we       <= ~web;
+            mode_r   <= mode;
+            col_addr <= addr[1:0];
+        end
+    end
+
+    always_ff @(posedge address_clock or negedge running) begin
+        if (!running)
+            row_addr <= 4'h0;
+        else
+            row_addr <= addr[5:2];
+    end
+
+    always_ff @(posedge write_clock or negedge running) begin
+        if (!running)
+            write_data <= 4'h0;
+        else
+            write_data <= din;
     end
 
     // Cycle request and acknowledge
 
-    // A selected edge raises a request by making request differ from
-    // acknowledge, and DONE's rising edge acknowledges it. An edge that
-    // comes while DONE is still high is therefore kept, and its cycle
-    // starts as soon as DONE falls. A deselected edge clears active, which
-    // clears acknowledge and leaves request equal to it.
+    // A selected edge toggles request, so that it differs from acknowledge,
+    // and DONE's rising edge copies request into acknowledge. Request's next
+    // state never rests on DONE, nor on acknowledge once a cycle has run, so
+    // an edge anywhere in the DONE-high window is kept: DONE reaches
+    // acknowledge's clock well before an edge at the same instant has passed
+    // request's clock to output delay, and a later edge finds acknowledge
+    // already loaded. The held cycle starts when DONE falls. An edge before
+    // DONE rises comes within the cycle it would follow, and is merged into
+    // it.
     //
-    // While DONE is high the new request toggles request itself rather than
-    // acknowledge, since acknowledge may not yet hold the request that DONE
-    // ends. An edge just after DONE rises is then kept too. acknowledge still
-    // takes the old request, because DONE clocks it before the CE edge has
-    // passed the clock tree and request's own clock to output delay.
-    logic active, request, acknowledge, pending, done_n;
+    // A deselected edge clears active, and the idle clear then holds
+    // request and acknowledge at zero, so every sequencing flop takes its
+    // idle value. The first selected edge after it sets request from
+    // acknowledge, which is the same as toggling it in silicon but does not
+    // rest on the clear alone.
+    logic request, acknowledge, pending, done_n;
 
-    always_ff @(posedge ce) begin
-        active <= ~csb;
-        if (csb)
-            request <= acknowledge;
-        else if (done)
+    always_ff @(posedge ce or negedge running) begin
+        if (!running)
+            request <= 1'b0;
+        else if (csb)
+            request <= request;
+        else if (active)
             request <= ~request;
         else
             request <= ~acknowledge;
@@ -69,19 +144,26 @@ module veecap_ctrl (
 
     // Cycle start
 
-    // The last two gates are kit cells, so synthesis keeps their order of
-    // inputs, which the resizer only resizes or swaps. active reaches START
-    // through one gate, but clears acknowledge through a flop and the XOR,
-    // so a deselected edge never lets a pulse through to START. The two
-    // gates also hold START behind the address and data it enables.
+    // The last cells are kit cells, so synthesis keeps them and their order
+    // of inputs. A deselected edge clears active, which reaches START
+    // through one gate, and request and acknowledge through the clear, a
+    // flop and the XOR, so clearing both never lets a pulse through to
+    // START. The flow keeps START's buffer at the smallest size, so that
+    // START comes as late as its budget allows. The address and data pass
+    // a clock gate, and at the slow corner they still reach their ports up
+    // to 0.1 ns after START's earliest arrival.
+    logic start_early;
+
     assign done_n = ~done;
 
 `ifdef SYNTHESIS
     sg13g2_xor2_1 pending_gate (.X(pending), .A(request), .B(acknowledge));
-    sg13g2_and3_1 start_gate   (.X(start), .A(pending), .B(active), .C(done_n));
+    sg13g2_and3_1 start_gate   (.X(start_early), .A(pending), .B(active), .C(done_n));
+    sg13g2_buf_1  start_buffer (.X(start), .A(start_early));
 `else
-    assign pending = request ^ acknowledge;
-    assign start   = pending & active & done_n;
+    assign pending     = request ^ acknowledge;
+    assign start_early = pending & active & done_n;
+    assign start       = start_early;
 `endif
 
     // Output enable

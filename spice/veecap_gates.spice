@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * The control is the flow's routed netlist, built by make gates into
-* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock trees
-* on CE and DONE and its port buffers come with it.
+* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock tree
+* on CE and its port buffers come with it.
 
 .subckt veecap CE CSB WEB OEB MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + Q0 Q1 Q2 Q3 VDD VSS
@@ -13,7 +13,7 @@
 *  Pin buffers
 * ------------------------------------------------------------------------------
 
-xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_4
+xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_1
 xbuf_csb  csb_b  CSB  VDD VSS sg13g2_buf_1
 xbuf_web  web_b  WEB  VDD VSS sg13g2_buf_1
 xbuf_oeb  oeb_b  OEB  VDD VSS sg13g2_buf_1
@@ -29,9 +29,8 @@ xbuf_d1   d1_b   D1   VDD VSS sg13g2_buf_1
 xbuf_d2   d2_b   D2   VDD VSS sg13g2_buf_1
 xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
-* CE's pin buffer drives the control's clock root and about 40 um of wire,
-* so it is sized as the clock tree's own buffers. With sg13g2_buf_1 here the
-* tt access run stopped with too small a timestep on ce_b at a CE fall.
+* CE's pin buffer drives the control's clock root, one sg13g2_buf_1, and
+* about 40 um of wire.
 Xwire_ce  ce_b   VSS  cparasitic C=6f
 
 * DONE runs back from the timing block along START's route

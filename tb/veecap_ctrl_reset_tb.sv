@@ -25,10 +25,12 @@ module veecap_ctrl_reset_tb;
         #1;
         unknown = $isunknown(start) + $isunknown(we) + $isunknown(mode_r) + $isunknown(oe)
                 + $isunknown(row_addr) + $isunknown(col_addr) + $isunknown(write_data)
-                + $isunknown(dut.active) + $isunknown(dut.request) + $isunknown(dut.acknowledge);
+                + $isunknown(dut.active) + $isunknown(dut.request) + $isunknown(dut.acknowledge)
+                + $isunknown(dut.armed);
         if (unknown != 0)
-            $display("unknown: start %b we %b mode_r %b oe %b row %b col %b data %b active %b request %b acknowledge %b",
-                     start, we, mode_r, oe, row_addr, col_addr, write_data, dut.active, dut.request, dut.acknowledge);
+            $display("unknown: start %b we %b mode_r %b oe %b row %b col %b data %b active %b request %b acknowledge %b armed %b",
+                     start, we, mode_r, oe, row_addr, col_addr, write_data, dut.active, dut.request, dut.acknowledge,
+                     dut.armed);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

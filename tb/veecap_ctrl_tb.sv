@@ -14,6 +14,7 @@ module veecap_ctrl_tb;
     logic [1:0] col_addr;
     integer     failures = 0;
     integer     accesses = 0;
+    logic [3:0] written;
     logic       powering_up = 1;
     realtime    done_return = 0.5;
 
@@ -53,14 +54,20 @@ module veecap_ctrl_tb;
         expect_equal("start", start, select);
         if (select) begin
             expect_equal("we", we, write);
-            expect_equal("row_addr", row_addr, address[5:2]);
-            expect_equal("col_addr", col_addr, address[1:0]);
-            expect_equal("mode_r", mode_r, margin);
             if (write)
-                expect_equal("write_data", write_data, data);
+                written = data;
         end else begin
             expect_equal("we", we, 0);
+            written = 0;
         end
+
+        // Only a write loads the data registers, and a read keeps the data
+        // of the last write. A deselected edge loads no input register from
+        // its pins, and the idle clear holds them at zero.
+        expect_equal("write_data", write_data, written);
+        expect_equal("row_addr", row_addr, select ? address[5:2] : 4'h0);
+        expect_equal("col_addr", col_addr, select ? address[1:0] : 2'h0);
+        expect_equal("mode_r", mode_r, select ? margin : 1'b0);
         #4.9 ce = 0;
         expect_equal("start at the falling edge", start, 0);
         expect_equal("done at the falling edge", done, 0);
@@ -132,6 +139,26 @@ module veecap_ctrl_tb;
         done_return = 0.5;
         #10;
         expect_equal("accesses served", accesses[7:0], 8'd29);
+
+        // An edge at the instant DONE rises, and one just after it, are
+        // kept and served when DONE falls, with their own inputs
+        done_return = 3;
+        for (int late = 0; late < 2; late++) begin
+            csb = 0; web = 1; addr = 6'h04;
+            #5 ce = 1;
+            #1 ce = 0;
+            csb = 0; web = 0; addr = 6'h08; din = 4'h6;
+            #(2 + 0.05 * late) ce = 1;
+            #0.01 expect_equal("done high at the held edge", done, 1);
+            expect_equal("start held at DONE's rise", start, 0);
+            expect_equal("row_addr of the edge at DONE's rise", row_addr, 4'h2);
+            expect_equal("write_data of the edge at DONE's rise", write_data, 4'h6);
+            #3 expect_equal("edge at DONE's rise started", start, 1);
+            #1 ce = 0;
+            #10;
+        end
+        done_return = 0.5;
+        expect_equal("accesses served with edges at DONE's rise", accesses[7:0], 8'd33);
 
         $display("failures = %0d", failures);
         $finish;

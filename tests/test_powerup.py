@@ -9,15 +9,19 @@ import numpy as np
 from veecap import powerup
 
 
-def test_deck_holds_every_flop_of_the_routed_control():
+def test_deck_holds_every_state_element_of_the_routed_control():
     names = powerup.flops(powerup.NETLIST)
     assert len(names) == 15
-    assert set(names) == powerup.held(powerup.DECK)
+    assert {name for name, _ in powerup.elements(powerup.NETLIST)} == powerup.held(powerup.DECK)
 
 
-def test_each_held_flop_also_has_its_complement_dropped():
+def test_each_held_element_also_has_its_complement_dropped():
     deck = powerup.DECK.read_text()
-    dropped = set(re.findall(r"^sdrop_\S+\s+xdut\.xctrl\.(\S+)\.net2\s+0\s", deck, re.M))
+    dropped = set()
+    for name, cell in powerup.elements(powerup.NETLIST):
+        complement = powerup.STORAGE[cell][1]
+        if re.search(rf"^sdrop_\S+\s+xdut\.xctrl\.{name}\.{complement}\s+0\s", deck, re.M | re.I):
+            dropped.add(name)
     assert dropped == powerup.held(powerup.DECK)
 
 

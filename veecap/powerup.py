@@ -11,13 +11,37 @@ NETLIST = Path("build/gates/veecap_ctrl.spice")
 DECK    = Path("benches/powerup_ones.sp")
 
 
+# Storage node and its complement in each kit cell that holds state. The
+# flop's slave latch holds Q (net5), the clock gate's latch its enable
+# (int_GATE) and the plain latch its output (qint). Both latches are
+# transparent while CE is low.
+STORAGE = {
+    "sg13g2_dfrbpq_1": ("net5", "net2"),
+    "sg13g2_dfrbpq_2": ("net5", "net2"),
+    "sg13g2_lgcp_1":   ("int_gate", "net1"),
+    "sg13g2_dllrq_1":  ("qint", "qint_b"),
+}
+
+
+def elements(netlist):
+    """Instance names and cells of the routed control's state elements, as ngspice spells them."""
+    found = []
+    for line in netlist.read_text().split("\n"):
+        words = line.split()
+        if words and words[-1] in STORAGE:
+            found.append((words[0].lower(), words[-1]))
+    return found
+
+
 def flops(netlist):
-    """Instance names of the routed control's flops, as ngspice spells them."""
-    return [line.split()[0].lower() for line in netlist.read_text().split("\n") if line.endswith(" sg13g2_dfrbpq_1")]
+    """Instance names of the routed control's flops."""
+    return [name for name, cell in elements(netlist) if cell.startswith("sg13g2_dfrbpq_")]
 
 
 def held(deck):
-    return set(re.findall(r"^shold_\S+\s+xdut\.xctrl\.(\S+)\.net5\s+VDD", deck.read_text(), re.M))
+    """Elements whose storage node the deck switches to VDD."""
+    nodes = "|".join(node for node, _ in STORAGE.values())
+    return set(re.findall(rf"^shold_\S+\s+xdut\.xctrl\.(\S+)\.(?:{nodes})\s+VDD", deck.read_text(), re.M | re.I))
 
 
 def ones_at_start(table, count):
@@ -43,7 +67,7 @@ def measure(folder):
     names = flops(NETLIST)
     if not names:
         raise waves.WaveError(f"no flops found in {NETLIST}")
-    missing = set(names) - held(DECK)
+    missing = {name for name, _ in elements(NETLIST)} - held(DECK)
     if missing:
         raise waves.WaveError(f"{DECK} does not hold {', '.join(sorted(missing))}")
     table = waves.read(folder / "powerup_ones.txt")
