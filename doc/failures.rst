@@ -341,15 +341,18 @@ released them at the first selected edge after a deselected one, just as
 the gated clock arrived, a recovery failure. The clear now lets go while CE
 is low, through a latch that follows CSB then.
 
-**Clock gates balanced as macros.** Clock tree synthesis took the clock gates
-for macros and delayed the flops on CE by four buffers to match them, which
-put 0.5 ns on CE to START. The tree is built without insertion delay.
+**Clock tree on a clock of six pins.** Clock tree synthesis took the clock
+gates for macros and delayed the flops on CE by four buffers to match them,
+and without that balance it still built a root and two leaves, about 0.3 ns
+at the slow corner on every path from CE. CE now drives one sg13g2_buf_4 of
+the design's own, which clocks every pin, so the tool finds a single sink
+and builds nothing.
 
 **START ahead of the gated address.** The clock gate puts about 0.25 ns on
 the address path at the slow corner, so START's earliest arrival came 0.10
-to 0.16 ns before the latest address and data. A delay cell on active ahead
-of the START gate left request's own path to START as early, and the resizer
-removed the cell as a buffer that no constraint needs. Clocking request
-through a gate too keeps the order but puts START about 1.5 ns after CE at
-the slow corner, over its budget. Keeping START's buffer at sg13g2_buf_1
-brings the order to -0.098 ns, which is not yet met.
+to 0.16 ns before the latest address and data. A delay cell on active left
+request's own path to START as early, and the resizer removed it as a
+buffer that no constraint needs. START now passes a sg13g2_buf_1 and a
+sg13g2_buf_2 after its gate, which the flow keeps as they are, the flow adds
+no port buffers, and the registers must reach their ports within 0.95 ns of
+CE at the slow corner, which the resizer meets with sg13g2_dfrbpq_2.

@@ -11,17 +11,21 @@ export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
 
+# The macro's pin buffers drive the inputs, and the registers and START's
+# own buffer drive the core, so the flow adds no port buffers
+export DONT_BUFFER_PORTS  = 1
+
 # Both corners are repaired, so hold holds at the fast one too
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Only CE gets a clock tree: DONE clocks one flop and gates START, and a tree
-# of six buffers on it cost about 0.13 pJ a read and delayed acknowledge. CE
-# itself clocks two flops, a latch and three clock gates. Its tree of three
-# sg13g2_buf_2 is 0.1 ns faster at the slow corner than one of sg13g2_buf_1,
-# which START's budget needed. Without -no_insertion_delay the tree delayed
-# the flops by four buffers to match the clock gates, which it takes for
-# macros.
+# CE reaches its two flops, a latch and three clock gates through one
+# sg13g2_buf_4 of the design's own, so clock tree synthesis finds a single
+# sink on CE and leaves it: its own tree put two buffers on every path from
+# CE, and with insertion delay it delayed the flops by four to match the
+# clock gates, which it takes for macros. DONE gets no tree either: it
+# clocks one flop and gates START, and a tree of six buffers on it cost
+# about 0.13 pJ a read and delayed acknowledge.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                   -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load \
                   -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -no_insertion_delay

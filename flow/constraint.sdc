@@ -6,7 +6,7 @@ current_design veecap_ctrl
 
 set period       10.0
 set input_delay   2.0
-set core_budget   1.2
+set core_budget   0.95
 set start_budget  1.3
 set done_early    1.5
 set done_late     6.1
@@ -49,12 +49,12 @@ set_false_path -from [get_clocks done]  -to [get_ports start]
 #  Outputs into the analog core
 # ------------------------------------------------------------------------------
 
-# The analog core takes its nets within core_budget of CE. START has the
-# access budget's 1.2 ns from the CE pin at ss_hot: the slow library with its
-# derate put 1.685 ns on a START that the access bench measured at 1.51 to
-# 1.56 ns, so start_budget leaves the pin buffer and that gap
-# The port buffers drive the core's inputs straight over the wires of the top
-# level, up to 24 fF, so each port is loaded with 30 fF
+# The registers drive the core's nets within core_budget of CE, so that they
+# settle before START's earliest arrival at both corners. START has the
+# access budget's 1.2 ns from the CE pin at ss_hot, and start_budget leaves
+# 0.1 ns of it for the pin buffer.
+# The registers and START's buffer drive the core's inputs straight over the
+# wires of the top level, up to 24 fF, so each port is loaded with 30 fF
 set_load 0.03 [all_outputs]
 set_output_delay -max [expr {$period - $core_budget}] -clock ce [get_ports {we mode_r row_addr[*] col_addr[*] write_data[*]}]
 set_output_delay -max [expr {$period - $start_budget - 0.1}] -clock ce [get_ports start]

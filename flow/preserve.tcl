@@ -1,7 +1,7 @@
 # ==============================================================================
-#  preserve.tcl   keeps START's buffer at its own size
+#  preserve.tcl   keeps the clock root and START's buffers as they are
 # ==============================================================================
 
-# The resizer would take START's buffer to sg13g2_buf_8, which puts START
-# further ahead of the address that it enables
-set_dont_touch [get_cells start_buffer]
+# The resizer would remove START's delay buffer and size its port buffer up,
+# which puts START ahead of the address that it enables
+set_dont_touch [get_cells {clock_root start_delay start_buffer}]

@@ -22,6 +22,19 @@ module veecap_ctrl (
     output logic       oe
 );
 
+    // Clock root
+
+    // One buffer drives every clock pin, so clock tree synthesis finds one
+    // sink on CE and builds no tree of its own, which would put two buffers
+    // on every path from CE
+    logic ce_root;
+
+`ifdef SYNTHESIS
+    sg13g2_buf_4 clock_root (.X(ce_root), .A(ce));
+`else
+    assign ce_root = ce;
+`endif
+
     // Clock gates
 
     // The address and mode registers are clocked by selected edges only,
@@ -36,9 +49,9 @@ module veecap_ctrl (
     assign writing  = ~csb & ~web;
 
 `ifdef SYNTHESIS
-    sg13g2_lgcp_1 select_gate  (.GCLK(select_clock),  .CLK(ce), .GATE(selected));
-    sg13g2_lgcp_1 address_gate (.GCLK(address_clock), .CLK(ce), .GATE(selected));
-    sg13g2_lgcp_1 write_gate   (.GCLK(write_clock),   .CLK(ce), .GATE(writing));
+    sg13g2_lgcp_1 select_gate  (.GCLK(select_clock),  .CLK(ce_root), .GATE(selected));
+    sg13g2_lgcp_1 address_gate (.GCLK(address_clock), .CLK(ce_root), .GATE(selected));
+    sg13g2_lgcp_1 write_gate   (.GCLK(write_clock),   .CLK(ce_root), .GATE(writing));
 `else
     logic select_enable, write_enable;
 
@@ -63,11 +76,11 @@ module veecap_ctrl (
     // of CE as its recovery time, and never comes on while a cycle runs.
     logic active, armed, running;
 
-    always_ff @(posedge ce)
+    always_ff @(posedge ce_root)
         active <= ~csb;
 
 `ifdef SYNTHESIS
-    sg13g2_dllrq_1 arm_latch (.Q(armed), .D(selected), .GATE_N(ce), .RESET_B(1'b1));
+    sg13g2_dllrq_1 arm_latch (.Q(armed), .D(selected), .GATE_N(ce_root), .RESET_B(1'b1));
 `else
     always_latch begin
         if (!ce)
@@ -124,7 +137,7 @@ module veecap_ctrl (
     // rest on the clear alone.
     logic request, acknowledge, pending, done_n;
 
-    always_ff @(posedge ce or negedge running) begin
+    always_ff @(posedge ce_root or negedge running) begin
         if (!running)
             request <= 1'b0;
         else if (csb)
@@ -148,22 +161,23 @@ module veecap_ctrl (
     // of inputs. A deselected edge clears active, which reaches START
     // through one gate, and request and acknowledge through the clear, a
     // flop and the XOR, so clearing both never lets a pulse through to
-    // START. The flow keeps START's buffer at the smallest size, so that
-    // START comes as late as its budget allows. The address and data pass
-    // a clock gate, and at the slow corner they still reach their ports up
-    // to 0.1 ns after START's earliest arrival.
-    logic start_early;
+    // START. The two buffers after the AND hold START behind the address
+    // and data, which pass a clock gate, and the flow keeps them as they
+    // are. The second one drives the wire to the timing block.
+    logic start_early, start_late;
 
     assign done_n = ~done;
 
 `ifdef SYNTHESIS
     sg13g2_xor2_1 pending_gate (.X(pending), .A(request), .B(acknowledge));
     sg13g2_and3_1 start_gate   (.X(start_early), .A(pending), .B(active), .C(done_n));
-    sg13g2_buf_1  start_buffer (.X(start), .A(start_early));
+    sg13g2_buf_1  start_delay  (.X(start_late), .A(start_early));
+    sg13g2_buf_2  start_buffer (.X(start), .A(start_late));
 `else
     assign pending     = request ^ acknowledge;
     assign start_early = pending & active & done_n;
-    assign start       = start_early;
+    assign start_late  = start_early;
+    assign start       = start_late;
 `endif
 
     // Output enable

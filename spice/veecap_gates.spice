@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * The control is the flow's routed netlist, built by make gates into
-* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock tree
-* on CE and its port buffers come with it.
+* build/gates/veecap_ctrl.spice, which the deck includes. Its own clock
+* buffer on CE and START's buffer come with it.
 
 .subckt veecap CE CSB WEB OEB MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + Q0 Q1 Q2 Q3 VDD VSS
@@ -13,7 +13,7 @@
 *  Pin buffers
 * ------------------------------------------------------------------------------
 
-xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_1
+xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_2
 xbuf_csb  csb_b  CSB  VDD VSS sg13g2_buf_1
 xbuf_web  web_b  WEB  VDD VSS sg13g2_buf_1
 xbuf_oeb  oeb_b  OEB  VDD VSS sg13g2_buf_1
@@ -29,7 +29,7 @@ xbuf_d1   d1_b   D1   VDD VSS sg13g2_buf_1
 xbuf_d2   d2_b   D2   VDD VSS sg13g2_buf_1
 xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
-* CE's pin buffer drives the control's clock root, one sg13g2_buf_1, and
+* CE's pin buffer drives the control's clock root, one sg13g2_buf_4, and
 * about 40 um of wire.
 Xwire_ce  ce_b   VSS  cparasitic C=6f
 
@@ -49,8 +49,8 @@ xctrl ce_b csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b
 *  Control net wires
 * ------------------------------------------------------------------------------
 
-* The control's own port buffers, sized by the flow for these wires, drive
-* the analog core, so no second buffer adds to CE to START.
+* The control's registers and START's buffer, sized by the flow for these
+* wires, drive the analog core, so no second buffer adds to CE to START.
 
 * START and WE cross to the timing block, about 130 um at 0.15 fF/um
 Xwire_start  START  VSS cparasitic C=20f
