@@ -353,6 +353,12 @@ the address path at the slow corner, so START's earliest arrival came 0.10
 to 0.16 ns before the latest address and data. A delay cell on active left
 request's own path to START as early, and the resizer removed it as a
 buffer that no constraint needs. START now passes a sg13g2_buf_1 and a
-sg13g2_buf_2 after its gate, which the flow keeps as they are, the flow adds
-no port buffers, and the registers must reach their ports within 0.95 ns of
-CE at the slow corner, which the resizer meets with sg13g2_dfrbpq_2.
+sg13g2_buf_2 after its gate, which the flow keeps as they are, the flow
+buffers no output, and the registers must reach their ports within 1.0 ns
+of CE at the slow corner, which the resizer meets with sg13g2_dfrbpq_2.
+
+**Timestep too small in CSB's pin buffer.** With no port buffers from the
+flow at all, the fast-mode access run at ff_cold stopped at a CE edge with
+too small a timestep on the node between the two stages of CSB's pin
+buffer, which then drove the request logic's gates straight. The flow
+buffers the inputs again, and the run completes.

@@ -11,9 +11,11 @@ export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
 
-# The macro's pin buffers drive the inputs, and the registers and START's
-# own buffer drive the core, so the flow adds no port buffers
-export DONT_BUFFER_PORTS  = 1
+# The registers and START's own buffer drive the core, so the flow buffers
+# the inputs only. Without input buffers the access run at ff_cold stopped
+# with too small a timestep inside CSB's pin buffer at a CE edge, which then
+# drove the request logic's gates straight.
+export BUFFER_PORTS_ARGS  = -inputs
 
 # Both corners are repaired, so hold holds at the fast one too
 export CORNERS           = slow fast

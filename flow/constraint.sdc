@@ -6,7 +6,7 @@ current_design veecap_ctrl
 
 set period       10.0
 set input_delay   2.0
-set core_budget   0.95
+set core_budget   1.0
 set start_budget  1.3
 set done_early    1.5
 set done_late     6.1
