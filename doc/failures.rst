@@ -357,8 +357,11 @@ sg13g2_buf_2 after its gate, which the flow keeps as they are, the flow
 buffers no output, and the registers must reach their ports within 1.0 ns
 of CE at the slow corner, which the resizer meets with sg13g2_dfrbpq_2.
 
-**Timestep too small in CSB's pin buffer.** With no port buffers from the
-flow at all, the fast-mode access run at ff_cold stopped at a CE edge with
-too small a timestep on the node between the two stages of CSB's pin
-buffer, which then drove the request logic's gates straight. The flow
-buffers the inputs again, and the run completes.
+**Timestep too small in CSB's pin buffer.** With CE's pin buffer cut from
+sg13g2_buf_4 to sg13g2_buf_2, the access run at ff_cold stopped at a CE
+edge with too small a timestep, on the node between the two stages of CSB's
+pin buffer in fast mode and on its output in margin mode. Buffering the
+control's inputs again did not move it, and the same deck with CSB's pin
+buffer at sg13g2_buf_2 stopped too. With CE's pin buffer back at
+sg13g2_buf_4 the run completes. The cause inside the circuit is not found,
+so CE's pin buffer stays at sg13g2_buf_4.

@@ -12,9 +12,7 @@ export SYNTH_HDL_FRONTEND = slang
 export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
 
 # The registers and START's own buffer drive the core, so the flow buffers
-# the inputs only. Without input buffers the access run at ff_cold stopped
-# with too small a timestep inside CSB's pin buffer at a CE edge, which then
-# drove the request logic's gates straight.
+# the inputs only
 export BUFFER_PORTS_ARGS  = -inputs
 
 # Both corners are repaired, so hold holds at the fast one too

@@ -13,7 +13,7 @@
 *  Pin buffers
 * ------------------------------------------------------------------------------
 
-xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_2
+xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_4
 xbuf_csb  csb_b  CSB  VDD VSS sg13g2_buf_1
 xbuf_web  web_b  WEB  VDD VSS sg13g2_buf_1
 xbuf_oeb  oeb_b  OEB  VDD VSS sg13g2_buf_1
@@ -30,7 +30,9 @@ xbuf_d2   d2_b   D2   VDD VSS sg13g2_buf_1
 xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
 * CE's pin buffer drives the control's clock root, one sg13g2_buf_4, and
-* about 40 um of wire.
+* about 40 um of wire. With sg13g2_buf_1 here the tt access run stopped with
+* too small a timestep on ce_b at a CE fall, and with sg13g2_buf_2 the
+* ff_cold access run stopped the same way on CSB's pin buffer at a CE edge.
 Xwire_ce  ce_b   VSS  cparasitic C=6f
 
 * DONE runs back from the timing block along START's route
