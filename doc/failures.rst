@@ -327,7 +327,11 @@ that line (runs/patterns_tt.txt).
 its next state from DONE and acknowledge, both in motion at that instant, and
 kept its old value. Request now toggles on each selected edge and its next
 state depends on neither while a cycle ends, so DONE clocks acknowledge long
-before request can change.
+before request can change. On the routed control with the extracted array
+at ss_hot, a write of 0x0 into word 0x00 followed by a read of word 0x04
+whose edge reaches the pin 72 ps after DONE rises now reads 0xF: the held
+cycle's START rises 0.68 ns after DONE falls (one deck of that sequence,
+not kept as a record).
 
 **Output gates on the slowest path.** The first cut with clock-gated input
 registers made their outputs known after reset by an AND with active on each
