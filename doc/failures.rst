@@ -357,3 +357,54 @@ DONE's rise, and read 0xF (runs/held_edge.txt, runs/held_read.txt), so no
 read failed. The recovery of the written bitline asked about for a held read
 is therefore not a failure on this design, but the end of a cycle follows
 registers that the next edge may change.
+
+12. Access control clocking
+---------------------------
+
+**Edge lost just after DONE rose.** A selected edge that reached the pin
+54 to 72 ps after DONE rose was dropped on the routed control: request took
+its next state from DONE and acknowledge, both in motion at that instant, and
+kept its old value. Request now toggles on each selected edge and its next
+state depends on neither while a cycle ends, so DONE clocks acknowledge long
+before request can change. On the routed control with the extracted array
+at ss_hot, a write of 0x0 into word 0x00 followed by a read of word 0x04
+whose edge reaches the pin 72 ps after DONE rises now reads 0xF: the held
+cycle's START rises 0.68 ns after DONE falls (one deck of that sequence,
+not kept as a record).
+
+**Output gates on the slowest path.** The first cut with clock-gated input
+registers made their outputs known after reset by an AND with active on each
+of the twelve nets. active then fanned out through a buffer tree and a gate
+to every port, which was the slowest path of the flow, and the resizer took
+the output buffers to sg13g2_buf_8. The registers are now cleared instead,
+from active and a latch of CSB.
+
+**Clear released with the clock.** Clearing the registers from active alone
+released them at the first selected edge after a deselected one, just as
+the gated clock arrived, a recovery failure. The clear now lets go while CE
+is low, through a latch that follows CSB then.
+
+**Clock tree on a clock of six pins.** Clock tree synthesis took the clock
+gates for macros and delayed the flops on CE by four buffers to match them,
+and without that balance it still built a root and two leaves, about 0.3 ns
+at the slow corner on every path from CE. CE now drives one sg13g2_buf_4 of
+the design's own, which clocks every pin, so the tool finds a single sink
+and builds nothing.
+
+**START ahead of the gated address.** The clock gate puts about 0.25 ns on
+the address path at the slow corner, so START's earliest arrival came 0.10
+to 0.16 ns before the latest address and data. A delay cell on active left
+request's own path to START as early, and the resizer removed it as a
+buffer that no constraint needs. START now passes a sg13g2_buf_1 and a
+sg13g2_buf_2 after its gate, which the flow keeps as they are, the flow
+buffers no output, and the registers must reach their ports within 1.0 ns
+of CE at the slow corner, which the resizer meets with sg13g2_dfrbpq_2.
+
+**Timestep too small in CSB's pin buffer.** With CE's pin buffer cut from
+sg13g2_buf_4 to sg13g2_buf_2, the access run at ff_cold stopped at a CE
+edge with too small a timestep, on the node between the two stages of CSB's
+pin buffer in fast mode and on its output in margin mode. Buffering the
+control's inputs again did not move it, and the same deck with CSB's pin
+buffer at sg13g2_buf_2 stopped too. With CE's pin buffer back at
+sg13g2_buf_4 the run completes. The cause inside the circuit is not found,
+so CE's pin buffer stays at sg13g2_buf_4.

@@ -9,16 +9,26 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/veecap_ctrl.sv
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
+
+# The registers and START's own buffer drive the core, so the flow buffers
+# the inputs only
+export BUFFER_PORTS_ARGS  = -inputs
 
 # Both corners are repaired, so hold holds at the fast one too
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Fanout limit of the kit's Liberty binds the clock tree. Only CE gets one:
-# DONE clocks one flop and gates START, and a tree of six buffers on it cost
+# CE reaches its two flops, a latch and three clock gates through one
+# sg13g2_buf_4 of the design's own, so clock tree synthesis finds a single
+# sink on CE and leaves it: its own tree put two buffers on every path from
+# CE, and with insertion delay it delayed the flops by four to match the
+# clock gates, which it takes for macros. DONE gets no tree either: it
+# clocks one flop and gates START, and a tree of six buffers on it cost
 # about 0.13 pJ a read and delayed acknowledge.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-                  -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load
+                  -distance_between_buffers 100 -clk_nets ce -dont_use_dummy_load \
+                  -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2 -no_insertion_delay
 
 # The kit's power ring wants a core of 100 um, 20 um inside the die
 export DIE_AREA         = 0 0 140 140
