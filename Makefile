@@ -76,7 +76,7 @@ CTRL_PORTS := ce csb web oeb mode addr[5] addr[4] addr[3] addr[2] addr[1] addr[0
 
 gates: $(BUILD)/gates/veecap_ctrl.spice
 
-$(ROUTED): rtl/veecap_ctrl.sv flow/config.mk flow/constraint.sdc flow/flow.sh flow/report.tcl
+$(ROUTED): rtl/veecap_ctrl.sv flow/config.mk flow/constraint.sdc flow/flow.sh flow/report.tcl flow/preserve.tcl
 	bash flow/flow.sh
 
 $(BUILD)/gates/veecap_ctrl.spice: flow/netlist.py $(ROUTED)
