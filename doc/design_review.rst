@@ -12,7 +12,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification, the locked limits and the plan. They worked by reading and
 arithmetic. A second review of the plan, also by reading, added cases 13 to
 15. A review of the first whole macro, by reading and short runs, added
-cases 16 to 20, and a review of the revised plan cases 21 to 25. Each finding is listed below with the test or run that covers it. A run
+cases 16 to 20, a review of the revised plan cases 21 to 25, and a review
+of the macro with its corners closed and its core drawn cases 26 to 32.
+Each finding is listed below with the test or run that covers it. A run
 named here is committed under ``runs/`` with the command that made it.
 
 .. list-table::
@@ -258,3 +260,68 @@ named here is committed under ``runs/`` with the command that made it.
      - access bench, one figure a stage; the model bench prints the same
        four stages from the model beside the transistor ones
        (runs/model_bench_tt.txt).
+   * - 26
+     - serious
+     - Read energy at tt was 3.22 pJ against 2 pJ. The routed control
+       clocked 15 flops through a tree of three sg13g2_buf_4 at every CE
+       edge, the sense amplifiers discharged both tails fully, and the
+       timing block charged its full-swing nets in every read.
+     - The control clocks its address, mode and write enable registers
+       through clock gates that pass selected edges only, and its data
+       registers through one that passes write edges only, from one clock
+       buffer and no tree. The sense amplifier's input pair, the trip
+       gate, the WLE gate, the row drivers' WLE devices and the timing
+       block's drivers are sized to their loads.
+     - energy bench at tt, ``read_pj`` and ``idle_pj`` (a deselected cycle
+       with every address and data pin toggling); the split by supply
+       before and after in runs/energy_control_tt.txt and
+       runs/energy_core_tt.txt; the attempts in
+       runs/energy_read_attempts.txt. The row is still missed and stays in
+       signoff/pending with its best figure.
+   * - 27
+     - serious
+     - The model's access figure cannot fail, because its stages are
+       delays measured on the same netlist and added back.
+     - Open. The model is to predict each stage from block parameters (a
+       gate delay unit, each stage's effort, the extracted bitline and
+       replica capacitance, the cell and replica currents), with no delay
+       measured on the access path.
+     - none yet; the model bench prints the share of its access taken from
+       measured delays once the model is rebuilt.
+   * - 28
+     - serious
+     - The failure probabilities are Gaussian tails far beyond the samples,
+       with no cell current mismatch.
+     - Open, with finding 27. Cell current is to be sampled with mismatch,
+       and each failure given as a margin in sigma.
+     - none yet.
+   * - 29
+     - minor
+     - The write bench wrote one polarity in the macro.
+     - Word 0x3F is written 0x5 and then 0xA, so two cells of the word flip
+       each way in one write, and ``write_margin_ps`` is the worse of both.
+     - write bench, ``flip_rise_ps`` and ``flip_fall_ps`` with their
+       margins (runs/write_polarities.txt and the CI run).
+   * - 30
+     - minor
+     - A read held while DONE is high right after a write in the same
+       column was not run.
+     - None needed: the held read found the written bitline back above the
+       supply and read the right word.
+     - ``make held_read``, at ss_hot and sf_cold (runs/held_read.txt).
+   * - 31
+     - minor
+     - The pin bridge was given a parameter that the adc_bridge does not
+       have, with a comment claiming its effect.
+     - The parameter and the comment are removed.
+     - a d_cosim run log with no unrecognized parameter
+       (runs/cosim_warnings_tt.txt).
+   * - 32
+     - serious
+     - A CE edge just after DONE rises was lost with no trace.
+     - Request toggles on every selected edge, and its next state rests
+       neither on DONE nor on acknowledge while a cycle ends, so DONE loads
+       acknowledge before an edge at the same instant can change request.
+     - ``make held_edge``: the read edge moved across DONE's rise in steps
+       of 50 ps or less at ss_hot and sf_cold (runs/held_edge.txt); the
+       logic bench's edges at and 50 ps after DONE's rise.
