@@ -8,8 +8,9 @@
 *  Input buffers
 * ------------------------------------------------------------------------------
 
-* START drives the precharge drivers through one stage of its own
-xstart_inv  START      startb     VDD VSS driver
+* START drives the precharge driver through one stage of its own, small to
+* keep START's load on the control light
+xstart_inv  START      startb     VDD VSS inverter
 xactive     startb     active     VDD VSS inverter
 xwe_inv     WE         web        VDD VSS inverter
 xwe_buf     web        we_int     VDD VSS inverter
@@ -23,9 +24,9 @@ xfast_nand  web        modeb      not_fast   VDD VSS nand2
 *  Precharge release
 * ------------------------------------------------------------------------------
 
-* Two drivers for about 70 fF of precharge gates and wire
+* One driver for about 60 fF of precharge gates and wire. A second one sped
+* the release by tens of picoseconds for its own 12 um of gate and drain.
 xpchb_drv0  startb     PCHB       VDD VSS driver
-xpchb_drv1  startb     PCHB       VDD VSS driver
 xrbl_pre    RBL        PCHB       VDD     replica_precharge
 
 * PCHB across the macro: about 61 um at 0.15 fF/um

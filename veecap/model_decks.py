@@ -277,7 +277,7 @@ def control_deck(prologue_text):
         "+ CA1 CA0 WD3 WD2 WD1 WD0 OE VDD 0 veecap_ctrl",
         "Xwire_start START 0 cparasitic C=20f",
         "* START's first stage in the timing block",
-        "xstart_load START startb VDD 0 driver",
+        "xstart_load START startb VDD 0 inverter",
     ]
     for net, load in [("WE", 20), ("MODE_R", 20), ("RA0", 15), ("RA1", 15), ("RA2", 15), ("RA3", 15),
                       ("CA0", 15), ("CA1", 15), ("WD0", 15), ("WD1", 18), ("WD2", 21), ("WD3", 24), ("OE", 24)]:

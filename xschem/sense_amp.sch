@@ -15,18 +15,18 @@ C {opin.sym} -200 -210 0 0 {name=p4 lab=OUT}
 C {opin.sym} -200 -180 0 0 {name=p5 lab=OUTB}
 C {iopin.sym} -200 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MIN1 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MIN1 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=D1}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=DL}
 C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VSS}
-T {1.2 um2 each for offset sigma} 160 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MIN2 l=0.4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6 um2: offset within budget, half the kickback of 1.2 um2} 160 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MIN2 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -130 0 1 {name=l5 lab=D2}
 C {lab_pin.sym} 600 -100 0 0 {name=l6 lab=DLB}
 C {lab_pin.sym} 640 -70 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 640 -100 0 1 {name=l8 lab=VSS}
-T {1.2 um2 each for offset sigma} 580 -50 0 0 0.2 0.2 {}
+T {as MIN1} 580 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 0 {name=MTAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 1020 -100 0 0 {name=l10 lab=SAE}
