@@ -318,3 +318,24 @@ at gear and Sparse 1.3, which read the access 2.8% long.
 benches had passed, because its check looked for one figure a line while
 ``signoff sim`` prints a run's figures on one line. The check now matches
 that line (runs/patterns_tt.txt).
+
+**Smaller trip gates lengthened the read wordline.** Cutting the trip gate's
+PMOS from 12u to 6u, to take load off RBL, let RBL reach half the supply 8 ps
+sooner, but the weaker gate raised rbl_stop later, and with the WLE NOR's
+fast-read NMOS at 8u the read wordline grew from 251 to 267 ps at tt and an
+unselected bitline swung 587 mV against 549 mV. The timing bench's deck at
+tt, with the sizes edited in its run folder (schematic periphery, extracted
+array), still drew less from the supply over the read, because the smaller
+gates on WLE and rbl_stop saved more than the longer swing cost. The sizes
+kept are the trip PMOS at 8u with its NMOS at 0.2u, which raises the trip
+point, and a row driver whose wordline NMOS (3u) is wider than its PMOS
+(2.5u), so the wordline starts to fall earlier on a rising WLB. The bitline
+swing at tt is still 328 mV (energy bench), over the plan's 300 mV.
+
+**A buffered trip was slower.** A 4u trip gate that drove only an inverter
+and a driver into rbl_stop raised rbl_stop 216 ps after the wordline at tt
+against 137 ps, and the read wordline grew to 345 ps (same deck). The small
+gate's output had to reach the inverter's mid-supply threshold while its
+PMOS stack had only a few hundred millivolts of overdrive, whereas the direct
+drive needs rbl_stop only to pass the threshold of the WLE NOR's NMOS. The
+trip gate drives rbl_stop directly.
