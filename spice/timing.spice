@@ -24,8 +24,9 @@ xfast_nand  web        modeb      not_fast   VDD VSS nand2
 *  Precharge release
 * ------------------------------------------------------------------------------
 
-* One driver for about 60 fF of precharge gates and wire. A second one sped
-* the release by tens of picoseconds for its own 12 um of gate and drain.
+* One driver for about 65 fF of precharge gates and wire. The release then
+* takes 0.17 ns from START at tt, against 0.12 ns with two drivers behind a
+* driver, which the access can spare.
 xpchb_drv0  startb     PCHB       VDD VSS driver
 xrbl_pre    RBL        PCHB       VDD     replica_precharge
 
