@@ -339,3 +339,13 @@ gate's output had to reach the inverter's mid-supply threshold while its
 PMOS stack had only a few hundred millivolts of overdrive, whereas the direct
 drive needs rbl_stop only to pass the threshold of the WLE NOR's NMOS. The
 trip gate drives rbl_stop directly.
+
+**Lighter bitlines swung further, not cheaper.** Precharge devices of
+0.3u/0.3u/0.2u in place of 0.6u/0.6u/0.4u, and a column mux PMOS of 0.6u in
+place of 1u, took drain capacitance off every bitline, yet the bit slices
+still drew 0.785 pJ a read and the swing at wordline fall rose from 328 to
+379 mV (energy bench at tt, runs/energy_core_tt.txt). The charge that the
+precharge returns is the cells' read current over the wordline pulse, so a
+lighter bitline only swings further. The smaller devices are kept for the
+0.037 pJ that they take off PCHB. The bitline energy can fall only with a
+shorter read wordline or with fewer bitlines opened by each read.

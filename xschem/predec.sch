@@ -43,7 +43,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l18 lab=EN}
 C {lab_pin.sym} 820 330 0 1 {name=l19 lab=N0}
 C {lab_pin.sym} 820 300 0 1 {name=l20 lab=VDD}
-T {drives one 0.75u/1.5u line driver, off the critical path} 860 270 0 0 0.25 0.25 {}
+T {drives one 0.5u/1u line driver, off the critical path} 860 270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPG02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1380 300 0 0 {name=l22 lab=A1B}
@@ -182,49 +182,49 @@ C {lab_pin.sym} 180 1900 0 0 {name=l110 lab=A0}
 C {lab_pin.sym} 220 1930 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 220 1900 0 1 {name=l112 lab=VSS}
 T {as MNG01} 260 1870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=MPL0 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=MPL0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 780 1900 0 0 {name=l114 lab=N0}
 C {lab_pin.sym} 820 1930 0 1 {name=l115 lab=P0}
 C {lab_pin.sym} 820 1900 0 1 {name=l116 lab=VDD}
-T {static between accesses, twice the NMOS} 860 1870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1900 0 0 {name=MNL0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {settles before WLE rises, twice the NMOS} 860 1870 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1900 0 0 {name=MNL0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1870 0 1 {name=l117 lab=P0}
 C {lab_pin.sym} 1380 1900 0 0 {name=l118 lab=N0}
 C {lab_pin.sym} 1420 1930 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1420 1900 0 1 {name=l120 lab=VSS}
 T {line: 4 row NAND inputs and 80 um of wire} 1460 1870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=MPL1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2100 0 0 {name=MPL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 180 2100 0 0 {name=l122 lab=N1}
 C {lab_pin.sym} 220 2130 0 1 {name=l123 lab=P1}
 C {lab_pin.sym} 220 2100 0 1 {name=l124 lab=VDD}
 T {as MPL0} 260 2070 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MNL1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MNL1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l125 lab=P1}
 C {lab_pin.sym} 780 2100 0 0 {name=l126 lab=N1}
 C {lab_pin.sym} 820 2130 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 820 2100 0 1 {name=l128 lab=VSS}
 T {as MNL0} 860 2070 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MPL2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MPL2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2070 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 1380 2100 0 0 {name=l130 lab=N2}
 C {lab_pin.sym} 1420 2130 0 1 {name=l131 lab=P2}
 C {lab_pin.sym} 1420 2100 0 1 {name=l132 lab=VDD}
 T {as MPL0} 1460 2070 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2300 0 0 {name=MNL2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2300 0 0 {name=MNL2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2270 0 1 {name=l133 lab=P2}
 C {lab_pin.sym} 180 2300 0 0 {name=l134 lab=N2}
 C {lab_pin.sym} 220 2330 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 220 2300 0 1 {name=l136 lab=VSS}
 T {as MNL0} 260 2270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=MPL3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=MPL3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2270 0 1 {name=l137 lab=VDD}
 C {lab_pin.sym} 780 2300 0 0 {name=l138 lab=N3}
 C {lab_pin.sym} 820 2330 0 1 {name=l139 lab=P3}
 C {lab_pin.sym} 820 2300 0 1 {name=l140 lab=VDD}
 T {as MPL0} 860 2270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2300 0 0 {name=MNL3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2300 0 0 {name=MNL3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2270 0 1 {name=l141 lab=P3}
 C {lab_pin.sym} 1380 2300 0 0 {name=l142 lab=N3}
 C {lab_pin.sym} 1420 2330 0 1 {name=l143 lab=VSS}

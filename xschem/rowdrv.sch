@@ -36,13 +36,13 @@ C {lab_pin.sym} 180 300 0 0 {name=l14 lab=WLE}
 C {lab_pin.sym} 220 330 0 1 {name=l15 lab=n_s1}
 C {lab_pin.sym} 220 300 0 1 {name=l16 lab=VSS}
 T {WLE arrives last, next to the output, 0.7u for the WLE load} 260 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l17 lab=n_s1}
 C {lab_pin.sym} 780 300 0 0 {name=l18 lab=P1}
 C {lab_pin.sym} 820 330 0 1 {name=l19 lab=n_s2}
 C {lab_pin.sym} 820 300 0 1 {name=l20 lab=VSS}
-T {stack of three} 860 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of three, 1u for less load on the predecoder lines} 860 270 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l21 lab=n_s2}
 C {lab_pin.sym} 1380 300 0 0 {name=l22 lab=P0}
 C {lab_pin.sym} 1420 330 0 1 {name=l23 lab=VSS}
