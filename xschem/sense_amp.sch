@@ -33,18 +33,18 @@ C {lab_pin.sym} 1020 -100 0 0 {name=l10 lab=SAE}
 C {lab_pin.sym} 1060 -70 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 1060 -100 0 1 {name=l12 lab=VSS}
 T {weak tail: low overdrive, gain before the latch} 1000 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -100 0 0 {name=MRD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -100 0 0 {name=MRD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -70 0 1 {name=l13 lab=D1}
 C {lab_pin.sym} 1440 -100 0 0 {name=l14 lab=SAE}
 C {lab_pin.sym} 1480 -130 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1480 -100 0 1 {name=l16 lab=VDD}
-T {first stage reset within the precharge} 1420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 160 0 0 {name=MRD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first stage reset within the precharge, 0.3u for less charge in each reset} 1420 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 160 0 0 {name=MRD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 190 0 1 {name=l17 lab=D2}
 C {lab_pin.sym} 180 160 0 0 {name=l18 lab=SAE}
 C {lab_pin.sym} 220 130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 220 160 0 1 {name=l20 lab=VDD}
-T {first stage reset within the precharge} 160 210 0 0 0.2 0.2 {}
+T {first stage reset within the precharge, 0.3u for less charge in each reset} 160 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 190 0 1 {name=l21 lab=SAEB}
 C {lab_pin.sym} 600 160 0 0 {name=l22 lab=SAE}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=VSS}
 T {enable inverter, delays the second tail} 1000 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 190 0 1 {name=l29 lab=TAIL2}
 C {lab_pin.sym} 1440 160 0 0 {name=l30 lab=SAEB}
 C {lab_pin.sym} 1480 130 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 160 0 1 {name=l32 lab=VDD}
-T {second tail, fast regeneration} 1420 210 0 0 0.2 0.2 {}
+T {second tail; 2u, as 3u drew more in each read for no gain in access} 1420 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l33 lab=P1}
 C {lab_pin.sym} 180 420 0 0 {name=l34 lab=D1}
@@ -99,27 +99,27 @@ C {lab_pin.sym} 600 680 0 0 {name=l54 lab=P1}
 C {lab_pin.sym} 640 710 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 640 680 0 1 {name=l56 lab=VSS}
 T {latch pull-down} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 1 {name=l57 lab=OUTB}
 C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=P1}
 C {lab_pin.sym} 1060 650 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1060 680 0 1 {name=l60 lab=VDD}
-T {output inverter into the latch load} 1000 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter, 0.6u/0.4u into the latch inputs} 1000 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 650 0 1 {name=l61 lab=OUTB}
 C {lab_pin.sym} 1440 680 0 0 {name=l62 lab=P1}
 C {lab_pin.sym} 1480 710 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1480 680 0 1 {name=l64 lab=VSS}
-T {output inverter into the latch load} 1420 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter, 0.6u/0.4u into the latch inputs} 1420 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 180 940 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 220 910 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 220 940 0 1 {name=l68 lab=VDD}
-T {output inverter into the latch load} 160 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter, 0.6u/0.4u into the latch inputs} 160 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 910 0 1 {name=l69 lab=OUT}
 C {lab_pin.sym} 600 940 0 0 {name=l70 lab=P2}
 C {lab_pin.sym} 640 970 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 640 940 0 1 {name=l72 lab=VSS}
-T {output inverter into the latch load} 580 990 0 0 0.2 0.2 {}
+T {output inverter, 0.6u/0.4u into the latch inputs} 580 990 0 0 0.2 0.2 {}
