@@ -408,3 +408,37 @@ control's inputs again did not move it, and the same deck with CSB's pin
 buffer at sg13g2_buf_2 stopped too. With CE's pin buffer back at
 sg13g2_buf_4 the run completes. The cause inside the circuit is not found,
 so CE's pin buffer stays at sg13g2_buf_4.
+
+13. Read energy of the core
+---------------------------
+
+**Smaller trip gates lengthened the read wordline.** Cutting the trip gate's
+PMOS from 12u to 6u, to take load off RBL, let RBL reach half the supply 8 ps
+sooner, but the weaker gate raised rbl_stop later, and with the WLE NOR's
+fast-read NMOS at 8u the read wordline grew from 251 to 267 ps at tt and an
+unselected bitline swung 587 mV against 549 mV. The timing bench's deck at
+tt, with the sizes edited in its run folder (schematic periphery, extracted
+array), still drew less from the supply over the read, because the smaller
+gates on WLE and rbl_stop saved more than the longer swing cost. The sizes
+kept are the trip PMOS at 8u with its NMOS at 0.2u, which raises the trip
+point, and a row driver whose wordline NMOS (3u) is wider than its PMOS
+(2.5u), so the wordline starts to fall earlier on a rising WLB. The bitline
+swing at tt is still 328 mV (energy bench), over the plan's 300 mV.
+
+**A buffered trip was slower.** A 4u trip gate that drove only an inverter
+and a driver into rbl_stop raised rbl_stop 216 ps after the wordline at tt
+against 137 ps, and the read wordline grew to 345 ps (same deck). The small
+gate's output had to reach the inverter's mid-supply threshold while its
+PMOS stack had only a few hundred millivolts of overdrive, whereas the direct
+drive needs rbl_stop only to pass the threshold of the WLE NOR's NMOS. The
+trip gate drives rbl_stop directly.
+
+**Lighter bitlines swung further, not cheaper.** Precharge devices of
+0.3u/0.3u/0.2u in place of 0.6u/0.6u/0.4u, and a column mux PMOS of 0.6u in
+place of 1u, took drain capacitance off every bitline, yet the bit slices
+still drew 0.785 pJ a read and the swing at wordline fall rose from 328 to
+379 mV (energy bench at tt, runs/energy_core_tt.txt). The charge that the
+precharge returns is the cells' read current over the wordline pulse, so a
+lighter bitline only swings further. The smaller devices are kept for the
+0.037 pJ that they take off PCHB. The bitline energy can fall only with a
+shorter read wordline or with fewer bitlines opened by each read.
