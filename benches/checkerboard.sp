@@ -4,8 +4,10 @@
 
 .param vdd=1.2 mode=0
 .param tcyc={mode > 0.5 ? 16n : 10n}
-* A short ramp from cells set by .ic, since only the invariants judge power-up
-.param tramp=10n tstart=20n tedge=100p
+* The supply ramps over 200 ns, as in the invariants bench, from cells set by
+* .ic. Over a 10 ns ramp the clock-gated control left DONE near the bridge
+* threshold at about 0.6 V, and the tt run stopped with too small a timestep.
+.param tramp=200n tstart=210n tedge=100p
 
 * A functional bench: it judges stored and read data and the order of
 * events, not a time or a voltage, so it runs at reltol 2e-3 and a charge

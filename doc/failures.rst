@@ -442,3 +442,13 @@ precharge returns is the cells' read current over the wordline pulse, so a
 lighter bitline only swings further. The smaller devices are kept for the
 0.037 pJ that they take off PCHB. The bitline energy can fall only with a
 shorter read wordline or with fewer bitlines opened by each read.
+
+**Checkerboard stopped in its short supply ramp.** With the clock-gated
+control and the core sized to its loads, the checkerboard at tt stopped in
+both modes at 4.94 ns of its 10 ns supply ramp with too small a timestep,
+reported on CE's pin buffer (CI run of 945b656). At that instant DONE's
+bridge input sat at 0.54 of the supply, inside the adc bridge's band of 0.45
+to 0.55, while the supply passed 0.6 V. The same deck with the control of
+2221754 ran through. The checkerboard and the pattern benches now ramp the
+supply over 200 ns from cells set by .ic, as the invariants and transistor
+benches do, and the tt runs of both modes pass the ramp.

@@ -102,7 +102,7 @@ make check
 
 It runs the pytest suite, then `signoff run signoff/array.toml` (DRC, LVS, extraction and the read current of the drawn array) and `signoff run signoff/veecap.toml` (every row of the specification), and prints `signoff/pending`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `bash .ci/run` installs the packages and runs the same command.
 
-The inverse and walking patterns and the all-one power-up of the routed control are benches with no row, so `signoff run` leaves them out. `make -j2 patterns` runs the two pattern benches at tt, one core each, and records them in runs/patterns_tt.txt. The power-up run is recorded in runs/powerup_ones.txt.
+The inverse and walking patterns, the all-one power-up of the routed control and the held read are benches with no row, so `signoff run` leaves them out. `make -j2 patterns` runs the two pattern benches at tt, one core each, and records them in runs/patterns_tt.txt. The power-up run is recorded in runs/powerup_ones.txt. `make held_read` and `make held_edge` run a write followed by a read of another row in the same column at ss_hot and sf_cold, with the read's CE edge inside the write's DONE-high window or moved across DONE's rise, and write runs/held_read.txt and runs/held_edge.txt. Each first finds DONE's rise at the corner, so it places the edges on any design.
 
 The folders of the project are listed below.
 
