@@ -22,7 +22,8 @@ periphery is self-timed. A replica bitline, pulled down by eight replica cells,
 fires the sense amplifiers and ends the read wordline, and the MODE pin selects
 the fast or the margin delay tap after it. Writes end on a separate write tap.
 A small SystemVerilog control registers the inputs at the rising edge of CE
-and starts each cycle.
+and starts each cycle. Its registers are clocked through sg13g2_lgcp_1 clock
+gates, so a CE edge clocks only the registers that its cycle needs.
 
 The drawn array, shown below, is 66.8 um by 82.1 um (5484 um2, or 21.4 um2 a
 bit) at a cell pitch of 3.8 um by 5.0 um. The MIM rules, not the transistors,
@@ -110,16 +111,32 @@ A deselected cycle raises no wordline, leaves the precharge on and fires no
 sense amplifier. Q holds through it. OEB gates Q in transistors, so Q stays at
 0 while OEB is high, also during and after the supply ramp.
 
-The macro has no reset pin. Each sequencing flop of the control loads its idle
-value at every CE edge with CSB high, so two deselected cycles bring any
-power-up state to idle. Each latch of the timing block clears itself if it
-powers up set.
+CE drives one sg13g2_buf_4 inside the control and no clock tree. The
+address, mode and write enable registers are clocked through two
+sg13g2_lgcp_1 clock gates that pass selected edges only, and the write data
+registers through one that passes write edges only. A deselected edge
+therefore clocks only the sequencing flops and a latch of CSB, and the
+address and data pins may toggle in a deselected cycle without loading the
+core. The outputs of the flow are not buffered.
 
-A CE edge that arrives while DONE is still high is held by the control and
-served when DONE falls. The window in which such an edge can still be lost was
-measured on an earlier control netlist and not on the present one
-(runs/held_access_tt.txt), so every cycle must respect the minimum cycle of
-section 4.
+The macro has no reset pin. After a deselected edge the registers are
+cleared from ``active`` and the CSB latch, and every output of the control
+goes to zero in that deselected cycle. Two deselected cycles therefore bring
+any power-up state to a known idle state. Each latch of the timing block
+clears itself if it powers up set.
+
+The request of the control toggles on every selected edge, and its next
+state does not depend on DONE or on the acknowledge. A CE edge that arrives
+while DONE is high is held and served when DONE falls. This was measured on
+the whole macro in fast mode at 10 ns cycles, with a read edge moved across
+DONE's rise after a write (runs/held_edge.txt). No read was lost at ss_hot
+from 204.9 ps before to 301.3 ps after DONE's rise, nor at sf_cold from
+234.7 ps before to 267.8 ps after it. That run was made on commit a804296,
+with the clock-gated control and the core before its sizing, and was not
+rerun on the present core. A read held to the middle of the DONE-high
+window of a write in the same column read the right word at both corners
+(runs/held_read.txt, commit 6010672). Every cycle must still respect the
+minimum cycle of section 4.
 
 4. Timing
 ---------
@@ -142,11 +159,11 @@ taken from the CI run of section 9.
      - Where
    * - 0, fast
      - 10 ns
-     - 8.313 ns, write; 8.231 ns, read
-     - ss at 1.08 V and -40 C (write); ss_hot (read)
+     - 8.296 ns, read; 8.266 ns, write
+     - ss_hot (read); ss at 1.08 V and -40 C (write)
    * - 1, margin
      - 16 ns
-     - 10.254 ns, read
+     - 10.300 ns, read
      - ss_hot
 
 The return of DONE after a write in margin mode was not measured. Margin mode
@@ -163,8 +180,8 @@ characterized.
 
 Read access is taken from CE at 50% to the last Q at 50%, and the bitline
 split on the selected pair at SAE at 50%. The figures below come from the CI
-run, on the extracted array with the schematic periphery and the routed
-control in transistors.
+run of commit 945b656, on the extracted array with the schematic periphery
+and the routed control in transistors.
 
 .. list-table::
    :header-rows: 1
@@ -177,35 +194,35 @@ control in transistors.
      - Split, margin (mV)
      - DONE return, fast / margin (ns)
    * - tt
-     - 2.072
-     - 2.549
-     - 310.8
-     - 881.1
-     - 4.975 / 6.161
-   * - ss_hot
-     - 3.304
-     - 4.131
-     - 258.8
-     - 778.0
-     - 8.231 / 10.254
-   * - ff_cold
-     - 1.353
-     - 1.663
+     - 2.056
+     - 2.526
      - 346.0
-     - 961.4
-     - 3.212 / 3.870
+     - 908.5
+     - 5.010 / 6.125
+   * - ss_hot
+     - 3.307
+     - 4.130
+     - 288.3
+     - 805.0
+     - 8.296 / 10.300
+   * - ff_cold
+     - 1.352
+     - 1.661
+     - 380.4
+     - 998.5
+     - 3.220 / 3.886
    * - sf_cold
-     - 2.583
-     - 3.255
-     - 254.6
-     - 773.2
-     - 6.460 / 8.050
+     - 2.600
+     - 3.247
+     - 278.2
+     - 788.6
+     - 6.460 / 8.011
    * - fs_hot
-     - 2.630
-     - 3.196
-     - 292.3
-     - 788.9
-     - 6.200 / 7.509
+     - 2.626
+     - 3.221
+     - 324.3
+     - 837.9
+     - 6.213 / 7.515
    * - Limit
      - 4
      - 8
@@ -228,44 +245,46 @@ margin mode value is given in the last column.
      - SAE to Q (ns)
      - Wordline to SAE, margin (ns)
    * - tt
-     - 0.772
-     - 0.614
-     - 0.243
-     - 0.442
-     - 0.726
+     - 0.711
+     - 0.668
+     - 0.237
+     - 0.441
+     - 0.712
    * - ss_hot
-     - 1.221
-     - 0.968
-     - 0.394
-     - 0.720
-     - 1.231
+     - 1.133
+     - 1.068
+     - 0.384
+     - 0.722
+     - 1.214
    * - ff_cold
-     - 0.515
-     - 0.401
-     - 0.157
-     - 0.280
-     - 0.472
+     - 0.481
+     - 0.439
+     - 0.152
+     - 0.279
+     - 0.465
    * - sf_cold
-     - 0.974
-     - 0.761
-     - 0.316
-     - 0.532
-     - 0.977
+     - 0.910
+     - 0.843
+     - 0.309
+     - 0.538
+     - 0.962
    * - fs_hot
-     - 0.981
-     - 0.774
-     - 0.305
-     - 0.570
-     - 0.881
+     - 0.910
+     - 0.853
+     - 0.295
+     - 0.569
+     - 0.896
 
-The replica wordline reaches 50% between 0.91 and 5.23 ps before the read
+The replica wordline reaches 50% between 0.17 and 3.88 ps before the read
 wordline at every corner in both modes.
 
 Read access at tt against the supply is plotted below from the transistor runs
 of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
 control). These runs came before the margin write delay line was gated by the
-mode and before the sense amplifier's latch pull-ups were lengthened, and at
-1.2 V they are within 0.7% of the CI run's access in both modes. The lines are
+mode, before the sense amplifier's latch pull-ups were lengthened, and before
+the clock-gated control and the sizing of the core to its loads. They were not
+rerun on the present design. At 1.2 V their access is 0.1% longer than that
+of the CI run in fast mode and 0.8% longer in margin mode. The lines are
 the model's access in each mode, refitted from the model bench run at tt
 (runs/model_curves.txt), and section 7 compares the two.
 
@@ -306,53 +325,66 @@ The write margin is the time from the flip of the cell (both nodes within 10%
 of their rails) to the earliest of the wordline falling, the write driver
 releasing and the precharge returning. It is measured in fast mode at 1.08 V
 and -40 C, at each process corner with its own resistor and capacitor corner,
-on the extracted array (CI run).
+on the extracted array (CI run of commit 945b656). Word 0x3F is written 0x5
+and then 0xA, so two of its cells flip each way in one write. The flip of a
+cell node rising and of one falling are given separately, and the write
+margin is the worse of the two margins.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 20 22 22
+   :widths: 16 17 17 17 17 16
 
    * - Process
      - Write margin (ps)
-     - Cell flip (ps)
+     - Flip, rising (ps)
+     - Flip, falling (ps)
      - Wordline pulse (ps)
      - DONE return (ns)
    * - tt
-     - 1173.3
-     - 1021.1
-     - 2194.3
-     - 6.261
+     - 1241.2
+     - 942.6
+     - 972.2
+     - 2213.5
+     - 6.295
    * - ss (wcs)
-     - 1740.9
-     - 1332.7
-     - 3073.6
-     - 8.313
+     - 1784.5
+     - 1253.9
+     - 1296.8
+     - 3081.3
+     - 8.266
    * - ff (bcs)
-     - 827.2
-     - 784.9
-     - 1612.1
-     - 4.778
+     - 864.6
+     - 720.8
+     - 751.8
+     - 1616.3
+     - 4.826
    * - sf (wcs)
-     - 1227.6
-     - 1182.4
-     - 2410.0
-     - 6.428
+     - 1263.5
+     - 1080.3
+     - 1129.0
+     - 2392.5
+     - 6.460
    * - fs (bcs)
-     - 1153.5
-     - 908.8
-     - 2062.3
-     - 6.177
+     - 1147.7
+     - 855.1
+     - 893.4
+     - 2041.1
+     - 6.155
    * - Limit
      - 0 or more
      -
      -
+     -
      - cycle less 1 ns
 
-In the same runs the precharge returns at least 665 ps after the write drivers
-release (ff). At their own corners the checkerboard runs of the CI run give
-a write wordline of 1.13 ns (ff_cold) to 3.13 ns (ss_hot) in fast mode, and
-2.90 to 2.93 ns at tt in margin mode. Those benches run at
-looser tolerances than the others, which read the wordline up to 3% long
+The falling flip is the later one at every corner, so it sets the write
+margin. The margin of the rising flip is 1270.8 ps at tt and 895.5 ps at ff.
+In the same runs the precharge returns at least 693.6 ps after the write
+drivers release (ff). At their own corners the fast mode checkerboard runs of
+the CI run give a write wordline of 1.12 ns (ff_cold) to 3.12 ns (ss_hot).
+The checkerboard at tt stopped in its supply ramp in that run, so no margin
+mode write wordline is given. Those benches run at looser tolerances than the
+others, which read the wordline up to 3% long
 (runs/functional_tolerance.txt).
 
 5. Characteristics across the corners
