@@ -434,7 +434,11 @@ temperature say so.
 5.2 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows of the specification stand as follows in the CI run. The source
+The rows of the specification stand as follows in the CI run of commit
+945b656. The checkerboard at tt stopped in both modes in its 10 ns supply
+ramp in that run and gave no figure. The benches have ramped over 200 ns
+since commit 1c34e5d, and the checkerboard at tt was not recorded again in
+CI. The source
 column uses the terms of section 9. The worst value is the worst over every
 corner that the row names, and sections 5.3 and 7.3 give each corner.
 
@@ -457,42 +461,42 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
    * - Checkerboard, fast mode, 256 bits
      - 0 errors
      - 0
-     - every corner
+     - every corner but tt
      - extracted array
-     - met
+     - met at four corners, no figure at tt
    * - Checkerboard, margin mode, 256 bits
      - 0 errors
-     - 0
+     - none
      - tt
      - extracted array
-     - met
+     - no figure
    * - Read access, fast
      - 4 ns
-     - 3.304 ns
+     - 3.307 ns
      - ss_hot
      - extracted array
      - met
    * - Read access, margin
      - 8 ns
-     - 4.131 ns
+     - 4.130 ns
      - ss_hot
      - extracted array
      - met
    * - Bitline split, fast
      - 100 mV
-     - 254.6 mV
+     - 278.2 mV
      - sf_cold
      - extracted array
      - met
    * - Bitline split, margin
      - 200 mV
-     - 773.2 mV
+     - 788.6 mV
      - sf_cold
      - extracted array
      - met
    * - Write margin, fast, 1.08 V, -40 C
      - 0 ps
-     - 827.2 ps
+     - 864.6 ps
      - ff (bcs)
      - extracted array
      - met
@@ -510,14 +514,14 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
      - met
    * - Read energy, fast
      - 2 pJ
-     - 3.233 pJ
+     - 2.892 pJ
      - tt
      - extracted array
      - missed
    * - Model access against transistors, fast
      - 15%
-     - 3.96%
-     - ss_hot
+     - 3.50%
+     - fs_hot
      - model
      - met
    * - Standby leakage, 1.32 V, 125 C (stretch)
@@ -536,7 +540,8 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
 5.3 Figures by corner
 ~~~~~~~~~~~~~~~~~~~~~
 
-The bit cell and function figures at each corner are given below (CI run).
+The bit cell and function figures at each corner are given below (CI run of
+commit 945b656).
 Critical charge is the lowest over both nodes and both polarities of the
 strike, a double exponential with 5 ps rise and 50 ps fall. Read SNM is the
 lowest of 50 fixed-seed mismatch samples at 1.08 V and 125 C, with the mean
@@ -555,7 +560,7 @@ and sigma of the same samples beside it.
      - 29.97
      - 196.96, 219.69, 8.39
      - 0
-     - 0 (margin mode 0)
+     - no figure, stopped in the supply ramp
    * - ss_hot
      - 26.57
      - 216.72, 239.23, 8.47
@@ -621,13 +626,14 @@ node holding 0 beside them.
 5.5 Energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The read energy in fast mode at tt is 3.233 pJ from the supply charge of one
-read cycle, CE edge to CE edge, against the 2 pJ limit of the specification.
-The bitline swing of the selected row at the read wordline's fall is 309.1 mV
-there. The read is split by block below (runs/energy_blocks_tt.txt, a rerun
-of the energy bench with one supply a block on an earlier design, before the
-margin write delay line was gated and the sense amplifier's latch pull-ups
-were lengthened).
+The read energy in fast mode at tt is 2.892 pJ from the supply charge of one
+read cycle, CE edge to CE edge, against the 2 pJ limit of the specification
+(CI run of commit 945b656, extracted array). The bitline swing of the
+selected row at the read wordline's fall is 378.4 mV there. A deselected
+cycle with every address and data pin toggling takes 0.372 pJ in the same
+run. The read is split by block below (runs/energy_read_attempts.txt, the
+energy bench rerun with one supply a block on commit 6010672, whose total
+equals that of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -636,30 +642,49 @@ were lengthened).
    * - Block
      - Energy (pJ)
    * - Bit slices: precharge, mux, sense amplifier, write driver, output
-     - 0.849
+     - 0.761
    * - Row decoder and replica wordline
-     - 0.283
+     - 0.263
    * - Column decoder
-     - 0.113
+     - 0.101
    * - Timing
-     - 0.853
+     - 0.686
    * - Routed control with its pin and net buffers
-     - 1.108
+     - 1.074
    * - Output loads of the bench
-     - 0.007
+     - 0.008
    * - Total
-     - 3.213
+     - 2.892
 
 The array draws its energy through the precharge, so it shows none of its own.
-The rerun's total is 3.213 pJ against the 3.219 pJ that the energy bench
-gave on that design. The
-standby leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of
+The control's share was split further in the same run, with one supply for
+each group of its cells, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Cell group of the control
+     - Energy (pJ)
+   * - Flops (sg13g2_dfrbpq_1 and _2)
+     - 0.560
+   * - Clock gates and CSB latch (sg13g2_lgcp_1, sg13g2_dllrq_1)
+     - 0.181
+   * - Other cells, clock root and START buffers
+     - 0.191
+   * - Input buffers of the flow
+     - 0.045
+   * - Pin buffers of the macro
+     - 0.097
+
+The standby leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of
 which the cells take 1.914 uA and the bitlines 0.472 uA.
 
 5.6 Mismatch of the periphery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The project's mismatch rows are given below (CI run, fixed seeds). The sense
+The project's mismatch rows are given below (CI run of commit 945b656, fixed
+seeds). The sense
 amplifier runs as a schematic, and the write flip on the column bench with the
 extracted bit cell and the schematic column periphery.
 
@@ -673,15 +698,15 @@ extracted bit cell and the schematic column periphery.
      - Bound of the project
    * - Sense amplifier offset, 20 samples
      - ss_hot
-     - -24.48 to 16.28 mV
+     - -28.11 to 19.98 mV
      - within 100 mV
    * - Sense amplifier offset sigma
      - ss_hot
-     - 10.23 mV
+     - 12.19 mV
      - 15 mV or less
    * - Write flip of a cell, 10 samples
      - sf_cold
-     - 1040.2 to 1178.3 ps
+     - 1020.0 to 1158.2 ps
      - 1500 ps or less
    * - Read current of one cell
      - ss_hot
@@ -689,11 +714,12 @@ extracted bit cell and the schematic column periphery.
      - 15 uA or more
    * - Sense amplifier offset, mean and six sigma, model
      - tt
-     - 59.20 mV
+     - 66.66 mV
      - 100 mV or less
 
 The read current of one cell into a held bitline comes from the sign-off of
-the drawn array (signoff/array.toml) in the same CI run. It is 70.59 uA at tt
+the drawn array (signoff/array.toml) in the same CI run, on the extracted
+cell. It is 70.59 uA at tt
 and 117.76 uA at ff_cold. The model's offset comes from the 20 sense
 amplifiers of the model bench at the corner's supply.
 
