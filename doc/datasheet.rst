@@ -591,7 +591,10 @@ invariants bench of the CI run, from a supply of 0.3 V on.
 Critical charge of the extracted bit cell at fs_hot (125 C, smallest MIM),
 its worst corner, and at tt is plotted below from runs/qcrit_vdd.txt. A
 strike on a node holding 1 sets the figure at every point, and a node holding
-0 needs about 1.8 times the charge.
+0 needs about 1.8 times the charge. These runs were made on commit 94ecec5
+and were not rerun on the present design. They simulate the extracted bit
+cell alone, which has not changed since, and their points at fs_hot and
+1.08 V and at tt and 1.2 V equal those of the CI run of commit 945b656.
 
 .. image:: qcrit_vdd.png
 
@@ -718,8 +721,7 @@ extracted bit cell and the schematic column periphery.
      - 100 mV or less
 
 The read current of one cell into a held bitline comes from the sign-off of
-the drawn array (signoff/array.toml) in the same CI run, on the extracted
-cell. It is 70.59 uA at tt
+the drawn array (signoff/array.toml) in the same CI run. It is 70.59 uA at tt
 and 117.76 uA at ff_cold. The model's offset comes from the 20 sense
 amplifiers of the model bench at the corner's supply.
 
@@ -775,9 +777,9 @@ latch pull-ups at 2u/0.2u (runs/sa_offset_ff_hot_low.txt). The write flip of
 a cell was 1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps,
 and with the kicked data line the column bench gives 1283.5 to 1359.9 ps at
 ss_cold and 1294.2 to 1354.6 ps at ss_cap_bcs over the same 5 samples
-(runs/write_flip_ss_cold.txt). The other crossing figures above were not
-rerun on the present design. In the CI run the same changes moved the access
-by at most 0.8% at the corners.
+(runs/write_flip_ss_cold.txt). None of the crossing figures above was rerun
+on the present design, with the clock-gated control and the core sized to
+its loads.
 
 7. Model
 --------
@@ -865,8 +867,8 @@ The model leaves out the following effects.
 
 The model bench compares the model's fast mode access with the access run of
 the whole macro in transistors at the corner's own supply. The stages of both
-are given below (model bench run, runs/model_bench_tt.txt). The transistor
-stages are measured on the bench's own access run.
+at tt and ss_hot are given below (model bench of the CI run of commit
+945b656). The transistor stages are measured on the bench's own access run.
 
 .. list-table::
    :header-rows: 1
@@ -878,43 +880,43 @@ stages are measured on the bench's own access run.
      - ss_hot, transistors
      - ss_hot, model
    * - CE to START
-     - 0.773
-     - 0.784
-     - 1.210
-     - 1.219
+     - 0.711
+     - 0.727
+     - 1.133
+     - 1.128
    * - START to wordline
-     - 0.614
-     - 0.597
-     - 0.971
-     - 0.944
+     - 0.668
+     - 0.673
+     - 1.068
+     - 1.076
    * - Wordline to SAE
-     - 0.243
-     - 0.198
-     - 0.394
-     - 0.314
+     - 0.237
+     - 0.189
+     - 0.384
+     - 0.298
    * - SAE to Q
-     - 0.429
-     - 0.414
-     - 0.704
-     - 0.676
+     - 0.441
+     - 0.425
+     - 0.722
+     - 0.691
    * - Access
-     - 2.058
-     - 1.992
-     - 3.278
-     - 3.153
+     - 2.056
+     - 2.013
+     - 3.307
+     - 3.193
    * - Split (mV)
-     - 307.6
-     - 305.9
-     - 256.0
-     - 264.3
+     - 346.0
+     - 325.8
+     - 288.3
+     - 284.1
 
-The model's access is 3.23% shorter than the transistors' at tt and 3.82%
+The model's access is 2.08% shorter than the transistors' at tt and 3.46%
 shorter at ss_hot, against the 15% that the specification allows at each
-corner. Most of the difference is in the wordline to SAE stage (45 of 66 ps
-at tt, 80 of 125 ps at ss_hot).
+corner. The wordline to SAE stage is where the model falls short most, by
+48 ps at tt and 86 ps at ss_hot, against a total of 43 and 114 ps.
 
-The sign-off runs the model bench at all five corners, and the CI run of
-section 9 gave the access figures below. The transistor access comes from
+The sign-off runs the model bench at all five corners, and the same CI run
+gave the access figures below. The transistor access comes from
 the bench's own access run and equals that of the access bench at every
 corner.
 
@@ -928,40 +930,40 @@ corner.
      - Model error
      - Split, transistors / model (mV)
    * - tt
-     - 2.072
-     - 2.007
-     - -3.15%
-     - 310.8 / 307.0
+     - 2.056
+     - 2.013
+     - -2.08%
+     - 346.0 / 325.8
    * - ss_hot
-     - 3.304
-     - 3.173
-     - -3.96%
-     - 258.8 / 265.4
+     - 3.307
+     - 3.193
+     - -3.46%
+     - 288.3 / 284.1
    * - ff_cold
-     - 1.353
-     - 1.328
-     - -1.82%
-     - 346.0 / 328.5
+     - 1.352
+     - 1.329
+     - -1.65%
+     - 380.4 / 346.8
    * - sf_cold
-     - 2.583
-     - 2.507
-     - -2.94%
-     - 254.6 / 243.2
+     - 2.600
+     - 2.535
+     - -2.48%
+     - 278.2 / 258.8
    * - fs_hot
-     - 2.630
-     - 2.532
-     - -3.71%
-     - 292.3 / 303.1
+     - 2.626
+     - 2.534
+     - -3.50%
+     - 324.3 / 321.0
 
-The model is shorter than the transistors at every corner, by 3.96% at worst
-(ss_hot) and 1.82% at least (ff_cold). At tt and ss_hot the transistor access
-of the CI run is 0.7% and 0.8% longer than in runs/model_bench_tt.txt, whose
-design came before the margin write delay line was gated, the write driver's
-kick and the sense amplifier's longer latch pull-ups.
+The model is shorter than the transistors at every corner, by 3.50% at worst
+(fs_hot) and 1.65% at least (ff_cold).
 
 Against supply at tt, the model's curve (runs/model_curves.txt) and the
 transistor points of runs/access_vdd_tt.txt compare as follows. Both are
-drawn in the plot of section 4.2.
+drawn in the plot of section 4.2. Both records are of earlier designs and
+were not rerun on the present one. The curve was refitted from the model
+bench of an earlier CI run, and at 1.2 V it lies 0.3% below the model's
+access of the CI run of commit 945b656 in fast mode.
 
 .. list-table::
    :header-rows: 1
@@ -992,8 +994,7 @@ drawn in the plot of section 4.2.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The failure probability of one bit in one access, as log10, is given below at
-tt and ss_hot from the model (runs/model_curves.txt, refitted from the model
-bench runs of the CI run).
+tt and ss_hot from the model (model bench of the CI run of commit 945b656).
 
 .. list-table::
    :header-rows: 1
@@ -1009,36 +1010,40 @@ bench runs of the CI run).
    * - 1.08
      - -150.4
      - -150.4
-     - -101.2
+     - -96.1
      - -136.9
      - -136.9
-     - -114.5
+     - -107.8
    * - 1.20
      - -183.8
      - -183.8
-     - -159.8
+     - -150.8
+     - -161.0
      - -165.6
-     - -165.6
-     - -156.0
+     - -145.4
    * - 1.32
-     - -202.3
+     - -191.0
      - -216.8
-     - -240.5
-     - -161.8
+     - -226.2
+     - -163.4
      - -193.8
-     - -198.9
-
-The same figures are plotted below over the supply range in steps of 20 mV.
-
-.. image:: failure_vdd.png
+     - -183.4
 
 At low supply the SNM sets the read figure in both modes. In fast mode the
-split against the offset takes over from about 1.30 V at tt and 1.22 V at
-ss_hot, where the SNM has grown and the offset sigma rises faster than the
-split. The write figure falls with supply at both corners, because the cell's
-flip, helped by the kicked data line, shortens faster than the fast write
-pulse. Of these two corners, the worst figure over the range is -101.2, a
+split against the offset takes over between 1.2 and 1.32 V at tt and between
+1.08 and 1.2 V at ss_hot, where the SNM has grown and the offset sigma rises
+faster than the split. The write figure falls with supply at both corners,
+because the cell's flip, helped by the kicked data line, shortens faster than
+the fast write pulse. Of these two corners, the worst figure is -96.1, a
 write at tt and 1.08 V.
+
+The plot below gives the same kind of figure over the supply range in steps
+of 20 mV. It was refitted (runs/model_curves.txt) from the model bench of an
+earlier CI run, before the clock-gated control and the sizing of the core,
+and was not redrawn for the present design, so its values differ from the
+table above.
+
+.. image:: failure_vdd.png
 
 The model bench of the CI run gives the failure figures at 1.08, 1.2 and
 1.32 V at all five corners. The worst of the three supplies at each corner
@@ -1055,27 +1060,27 @@ is given below, as log10, with the supply where it falls.
    * - tt
      - -150.4 (1.08 V)
      - -150.4 (1.08 V)
-     - -101.2 (1.08 V)
+     - -96.1 (1.08 V)
    * - ss_hot
      - -136.9 (1.08 V)
      - -136.9 (1.08 V)
-     - -114.5 (1.08 V)
+     - -107.8 (1.08 V)
    * - ff_cold
      - -158.1 (1.08 V)
      - -158.1 (1.08 V)
-     - -152.6 (1.08 V)
+     - -144.9 (1.08 V)
    * - sf_cold
+     - -161.5 (1.08 V)
      - -184.5 (1.08 V)
-     - -184.5 (1.08 V)
-     - -94.6 (1.08 V)
+     - -91.8 (1.08 V)
    * - fs_hot
      - -96.3 (1.08 V)
      - -96.3 (1.08 V)
-     - -81.9 (1.08 V)
+     - -72.3 (1.08 V)
 
-The worst write figure is -81.9, at fs_hot and 1.08 V. At that corner's own
-supply the fast write pulse of 2066 ps lies 19.2 sigma above the mean cell
-flip of 974 ps (sigma 57 ps). The worst fast read figure is -96.3, at fs_hot
+The worst write figure is -72.3, at fs_hot and 1.08 V. At that corner's own
+supply the fast write pulse of 2052 ps lies 18.0 sigma above the mean cell
+flip of 984 ps (sigma 59 ps). The worst fast read figure is -96.3, at fs_hot
 and 1.08 V. The figures at tt and ss_hot equal those of the table above, which
 comes from the same runs.
 
