@@ -1087,9 +1087,11 @@ comes from the same runs.
 8. Runs outside the sign-off and figures not measured
 -----------------------------------------------------
 
-Beyond the benches of the sign-off, two recorded runs at tt checked
-patterns and a power-up state that CI does not run. Both ran before the
-margin write delay line was gated, and both found no error.
+Beyond the benches of the sign-off, the recorded runs below checked
+patterns, a power-up state and held edges that CI does not run. Each found
+no error. The inverse and walking patterns ran on an earlier design, before
+the margin write delay line was gated, and were not rerun on the present
+design. Their benches now ramp the supply over 200 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1101,30 +1103,49 @@ margin write delay line was gated, and both found no error.
    * - Inverse and walking patterns
      - Every cell of all 64 words flipped by a write and read back (256
        bits), and fourteen distinct walking words (56 bits), at tt in fast
-       mode
+       mode, on an earlier design
      - runs/patterns_tt.txt
    * - All-one power-up
-     - The invariants sequence with all 15 flops of the routed control
-       starting at one, at tt, in fast mode with some margin mode cycles.
-       No wordline or write enable rose during the supply ramp.
+     - The invariants sequence with all 15 flops and the four latches of
+       the routed control starting at one, at tt, in fast mode with some
+       margin mode cycles, on commit 6010672. No wordline or write enable
+       rose during the supply ramp.
      - runs/powerup_ones.txt
+   * - Held edge
+     - A read edge moved across DONE's rise after a write, in steps of
+       50 ps or less, at ss_hot and sf_cold in fast mode, on commit
+       a804296 (core before its sizing). No read was lost.
+     - runs/held_edge.txt
+   * - Held read
+     - A read in the same column as the preceding write, held to the
+       middle of the write's DONE-high window, at ss_hot and sf_cold in
+       fast mode, on commit 6010672. The right word was read.
+     - runs/held_read.txt
 
 The following figures are not given, because they have not been measured.
 
 * The model at any crossing.
-* The inverse and walking patterns in margin mode and at any corner but tt.
+* The checkerboard at tt in either mode in the CI run of commit 945b656,
+  where it stopped in its 10 ns supply ramp. It is being rerun outside CI
+  with the 200 ns ramp, and no result was recorded when this datasheet was
+  written.
+* The inverse and walking patterns on the present design, in margin mode and
+  at any corner but tt.
 * Setup and hold times of the inputs against CE, and cycles shorter than 10 ns
   in fast mode and 16 ns in margin mode.
 * The return of DONE after a write in margin mode, and the write margin in
   margin mode.
-* The window in which a CE edge during DONE is lost, on the present control.
+* Held edges outside ss_hot and sf_cold, and held edges on the core sized to
+  its loads.
 * Read energy in margin mode, write energy, and read energy at any corner but
   tt. Standby leakage at any point but ff, 1.32 V and 125 C and the crossings.
 * Any figure of the drawn periphery or control, since only the array is drawn.
   The area of the whole macro is not known for the same reason.
-* Power-up with the control starting from all ones at any corner but tt,
-  and from any state but all zeros (the co-simulation of the invariants and
-  checkerboard benches) and all ones.
+* Power-up with the control starting from all ones at any corner but tt or
+  in margin mode, and from any state but all zeros (the co-simulation of the
+  invariants and checkerboard benches) and all ones.
+* The supply sweeps of access and critical charge, the crossings and the
+  model's curves on the present design.
 * Noise. No noise analysis was run, and the transient runs carry no device
   noise.
 
@@ -1167,10 +1188,14 @@ holds the command that made it.
      - Command and design
      - Record
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit eceada9, on 8 cores, in
-       1 h 15 min (461 core-minutes). It ended SIGNOFF PASS for the array
-       and SIGNOFF OPEN for the macro, and the four planted faults were each
-       caught.
+     - ``bash .ci/run`` on a clean clone of commit 945b656, on 8 cores, in
+       1 h 03 min (366 core-minutes). It ended SIGNOFF PASS for the array
+       and SIGNOFF FAIL for the macro, because the checkerboard at tt
+       stopped in its supply ramp in both modes and the read energy was
+       missed. The three planted faults of the macro were caught. Every
+       figure of sections 4.1 to 4.3, 5.2, 5.3, 5.5 (read and idle energy,
+       leakage), 5.6, 7.3 and 7.4 comes from this run unless another record
+       is named.
      - runs/ci_figures.txt for every figure by corner, runs/ci_run.log,
        and runs/ci_time.txt for the cost by bench.
    * - Supply sweeps
@@ -1182,21 +1207,30 @@ holds the command that made it.
      - ``signoff sim runs/crossings.toml`` at four crossings
      - runs/crossings.txt
    * - Energy by block
-     - The energy bench rerun with one supply a block
-     - runs/energy_blocks_tt.txt
-   * - Model bench
-     - ``signoff sim signoff/veecap.toml model --corner tt,ss_hot -j 2
-       --out o_model`` on commit 74c2bc8, then ``runs/model_curves.py`` on
-       its two run folders
-     - runs/model_bench_tt.txt, runs/model_curves.txt
+     - The energy bench at tt rerun with one supply a block and one for each
+       cell group of the control, on commit 6010672
+     - runs/energy_read_attempts.txt
+   * - Model curves
+     - ``runs/model_curves.py`` on the tt and ss_hot model bench folders of
+       an earlier CI run, before the clock-gated control
+     - runs/model_curves.txt
    * - Patterns
      - ``signoff sim`` of the inverse and walking benches at tt, through
        ``make -j2 patterns`` started on commit 01039ed
      - runs/patterns_tt.txt
    * - All-one power-up
      - ``signoff sim signoff/veecap.toml powerup_ones --corner tt -j 1`` on
-       commit b314b4f
+       commit 6010672
      - runs/powerup_ones.txt
+   * - Held edge
+     - ``make held_edge`` on commit a804296
+     - runs/held_edge.txt
+   * - Held read
+     - ``make held_read`` on commit 6010672
+     - runs/held_read.txt
+   * - Write polarities
+     - The write bench with both polarities
+     - runs/write_polarities.txt
 
 The plots are drawn by doc/plots.py (``make plots``) from the records of the
 supply sweeps and of the model's curves.
