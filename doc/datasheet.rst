@@ -326,9 +326,9 @@ of their rails) to the earliest of the wordline falling, the write driver
 releasing and the precharge returning. It is measured in fast mode at 1.08 V
 and -40 C, at each process corner with its own resistor and capacitor corner,
 on the extracted array (CI run of commit 945b656). Word 0x3F is written 0x5
-and then 0xA, so two of its cells flip each way in one write. The flip of a
-cell node rising and of one falling are given separately, and the write
-margin is the worse of the two margins.
+and then 0xA, so two of its cells are written 1 over 0 (rising flip) and two
+0 over 1 (falling flip) in one wordline pulse. Both flips are given, and the
+write margin is the worse of the two margins.
 
 .. list-table::
    :header-rows: 1
@@ -1229,7 +1229,8 @@ holds the command that made it.
      - ``make held_read`` on commit 6010672
      - runs/held_read.txt
    * - Write polarities
-     - The write bench with both polarities
+     - The write bench with both polarities at sf_cold and ff_cold, on
+       commit ebc457d, before the CI run took them at every corner
      - runs/write_polarities.txt
 
 The plots are drawn by doc/plots.py (``make plots``) from the records of the
