@@ -269,15 +269,17 @@ named here is committed under ``runs/`` with the command that made it.
      - The control clocks its address, mode and write enable registers
        through clock gates that pass selected edges only, and its data
        registers through one that passes write edges only, from one clock
-       buffer and no tree. The sense amplifier's input pair, the trip
-       gate, the WLE gate, the row drivers' WLE devices and the timing
-       block's drivers are sized to their loads.
+       buffer and no tree. The sense amplifier's input pair, reset devices,
+       second tail and output inverters, the trip gate, the WLE gate, the
+       row drivers, the predecoder line stage, the precharge devices, the
+       column mux PMOS and one PCHB driver are sized to their loads.
      - energy bench at tt, ``read_pj`` and ``idle_pj`` (a deselected cycle
        with every address and data pin toggling); the split by supply
        before and after in runs/energy_control_tt.txt and
        runs/energy_core_tt.txt; the attempts in
-       runs/energy_read_attempts.txt. The row is still missed and stays in
-       signoff/pending with its best figure.
+       runs/energy_read_attempts.txt. The CI run of commit 945b656 gives
+       ``read_pj`` 2.892 pJ and ``idle_pj`` 0.372 pJ, so the row is still
+       missed and stays in signoff/pending with its best figure.
    * - 27
      - serious
      - The model's access figure cannot fail, because its stages are
@@ -301,14 +303,18 @@ named here is committed under ``runs/`` with the command that made it.
      - Word 0x3F is written 0x5 and then 0xA, so two cells of the word flip
        each way in one write, and ``write_margin_ps`` is the worse of both.
      - write bench, ``flip_rise_ps`` and ``flip_fall_ps`` with their
-       margins (runs/write_polarities.txt and the CI run).
+       margins (runs/write_polarities.txt and the CI run). In the CI run of
+       commit 945b656 the falling flip is the later at every corner, and the
+       worst write margin is 864.6 ps (ff_cold).
    * - 30
      - minor
      - A read held while DONE is high right after a write in the same
        column was not run.
-     - None needed: the held read found the written bitline back above the
-       supply and read the right word.
-     - ``make held_read``, at ss_hot and sf_cold (runs/held_read.txt).
+     - None needed. The held read found the bitlines back at or above the
+       1.08 V supply when its wordline rose, and read the right word.
+     - ``make held_read`` on commit 6010672, at ss_hot and sf_cold with the
+       read edge 1039 ps and 802 ps after DONE's rise
+       (runs/held_read.txt).
    * - 31
      - minor
      - The pin bridge was given a parameter that the adc_bridge does not
@@ -322,6 +328,9 @@ named here is committed under ``runs/`` with the command that made it.
      - Request toggles on every selected edge, and its next state rests
        neither on DONE nor on acknowledge while a cycle ends, so DONE loads
        acknowledge before an edge at the same instant can change request.
-     - ``make held_edge``: the read edge moved across DONE's rise in steps
-       of 50 ps or less at ss_hot and sf_cold (runs/held_edge.txt); the
-       logic bench's edges at and 50 ps after DONE's rise.
+     - ``make held_edge`` on commit a804296, with the core before its
+       sizing and not rerun since. The read edge was moved across DONE's
+       rise in steps of 50 ps or less, and no read was lost from 204.9 ps
+       before to 301.3 ps after it at ss_hot, nor from 234.7 ps before to
+       267.8 ps after it at sf_cold (runs/held_edge.txt). The logic bench
+       also places edges at and 50 ps after DONE's rise.
