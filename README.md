@@ -47,7 +47,7 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Invariants, both modes | 0 errors | 0 | every corner, 10 runs | extracted array | met |
-| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner in the CI run but tt, where it stopped in the 10 ns ramp; with the 200 ns ramp (1c34e5d, hand run) 0 errors and 256 bits at tt, ss_hot, sf_cold and fs_hot, ff_cold not ended when this was written | extracted array | met, tt on the hand run |
+| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner in the CI run but tt, where it stopped in the 10 ns ramp; with the 200 ns ramp (1c34e5d, hand run) 0 errors and 256 bits at every corner | extracted array | met, tt on the hand run |
 | Checkerboard, margin mode | 0 errors, 256 bits | stopped in the CI run; the hand run with the 200 ns ramp (16 ns cycles) had not ended when this was written | tt | extracted array | not measured |
 | Read access, fast | 4 ns | 3.307 ns | ss_hot | extracted array | met |
 | Read access, margin | 8 ns | 4.130 ns | ss_hot | extracted array | met |
