@@ -16,66 +16,66 @@ C {ipin.sym} -200 -180 0 0 {name=p5 lab=OEB}
 C {opin.sym} -200 -150 0 0 {name=p6 lab=Q}
 C {iopin.sym} -200 -120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -200 -90 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MPA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l1 lab=NOUT}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=OUT}
 C {lab_pin.sym} 220 -130 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=VDD}
 T {skewed high, switches early on a falling OUT} 160 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MNA l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MNA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 -130 0 1 {name=l5 lab=NOUT}
 C {lab_pin.sym} 600 -100 0 0 {name=l6 lab=OUT}
 C {lab_pin.sym} 640 -70 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 640 -100 0 1 {name=l8 lab=VSS}
 T {skewed high, switches early on a falling OUT} 580 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -100 0 0 {name=MPB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -100 0 0 {name=MPB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -70 0 1 {name=l9 lab=NOUTB}
 C {lab_pin.sym} 1020 -100 0 0 {name=l10 lab=OUTB}
 C {lab_pin.sym} 1060 -130 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 1060 -100 0 1 {name=l12 lab=VDD}
 T {skewed high, switches early on a falling OUT} 1000 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=MNB l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=MNB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -130 0 1 {name=l13 lab=NOUTB}
 C {lab_pin.sym} 1440 -100 0 0 {name=l14 lab=OUTB}
 C {lab_pin.sym} 1480 -70 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1480 -100 0 1 {name=l16 lab=VSS}
 T {skewed high, switches early on a falling OUT} 1420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 130 0 1 {name=l17 lab=MB}
 C {lab_pin.sym} 180 160 0 0 {name=l18 lab=NOUTB}
 C {lab_pin.sym} 220 190 0 1 {name=l19 lab=S1}
 C {lab_pin.sym} 220 160 0 1 {name=l20 lab=VSS}
-T {set, beats the 0.3u keeper} 160 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set, stack of two beats the 0.3u keeper} 160 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 0 {name=MS2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 130 0 1 {name=l21 lab=S1}
 C {lab_pin.sym} 600 160 0 0 {name=l22 lab=LOAD}
 C {lab_pin.sym} 640 190 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 640 160 0 1 {name=l24 lab=VSS}
-T {set, beats the 0.3u keeper} 580 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {set, stack of two beats the 0.3u keeper} 580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=l25 lab=M}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=NOUT}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=R1}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=VSS}
-T {reset, beats the 0.3u keeper} 1000 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 160 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset, stack of two beats the 0.3u keeper} 1000 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 160 0 0 {name=MR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 130 0 1 {name=l29 lab=R1}
 C {lab_pin.sym} 1440 160 0 0 {name=l30 lab=LOAD}
 C {lab_pin.sym} 1480 190 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1480 160 0 1 {name=l32 lab=VSS}
-T {reset, beats the 0.3u keeper} 1420 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=MPL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset, stack of two beats the 0.3u keeper} 1420 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=MPL l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 450 0 1 {name=l33 lab=LOADB}
 C {lab_pin.sym} 180 420 0 0 {name=l34 lab=LOAD}
 C {lab_pin.sym} 220 390 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 220 420 0 1 {name=l36 lab=VDD}
-T {load inverter for the PMOS stacks} 160 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MNL l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load inverter, drives the two 1u stack gates} 160 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=MNL l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=l37 lab=LOADB}
 C {lab_pin.sym} 600 420 0 0 {name=l38 lab=LOAD}
 C {lab_pin.sym} 640 450 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 640 420 0 1 {name=l40 lab=VSS}
-T {load inverter for the PMOS stacks} 580 470 0 0 0.2 0.2 {}
+T {load inverter, drives the two 1u stack gates} 580 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 420 0 0 {name=MSP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 450 0 1 {name=l41 lab=S3}
 C {lab_pin.sym} 1020 420 0 0 {name=l42 lab=OUTB}

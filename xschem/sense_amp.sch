@@ -45,24 +45,24 @@ C {lab_pin.sym} 180 160 0 0 {name=l18 lab=SAE}
 C {lab_pin.sym} 220 130 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 220 160 0 1 {name=l20 lab=VDD}
 T {first stage reset within the precharge, 0.3u for less charge in each reset} 160 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 160 0 0 {name=MPS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 190 0 1 {name=l21 lab=SAEB}
 C {lab_pin.sym} 600 160 0 0 {name=l22 lab=SAE}
 C {lab_pin.sym} 640 130 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 640 160 0 1 {name=l24 lab=VDD}
-T {enable inverter, delays the second tail} 580 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MNS l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {enable inverter, delays the second tail; drives 1.5u} 580 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=MNS l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=l25 lab=SAEB}
 C {lab_pin.sym} 1020 160 0 0 {name=l26 lab=SAE}
 C {lab_pin.sym} 1060 190 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1060 160 0 1 {name=l28 lab=VSS}
-T {enable inverter, delays the second tail} 1000 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable inverter, delays the second tail; drives 1.5u} 1000 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTAIL2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 190 0 1 {name=l29 lab=TAIL2}
 C {lab_pin.sym} 1440 160 0 0 {name=l30 lab=SAEB}
 C {lab_pin.sym} 1480 130 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1480 160 0 1 {name=l32 lab=VDD}
-T {second tail; 2u, as 3u drew more in each read for no gain in access} 1420 210 0 0 0.2 0.2 {}
+T {second tail; 1.5u, as 2u drew more in each read and 1u raised the offset sigma} 1420 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=l33 lab=P1}
 C {lab_pin.sym} 180 420 0 0 {name=l34 lab=D1}
@@ -87,39 +87,39 @@ C {lab_pin.sym} 1440 420 0 0 {name=l46 lab=P1}
 C {lab_pin.sym} 1480 390 0 1 {name=l47 lab=TAIL2}
 C {lab_pin.sym} 1480 420 0 1 {name=l48 lab=VDD}
 T {latch pull-up; 2u/0.2u, as 1.5u/0.13u gave 16.6 mV offset sigma at ff_hot_low} 1420 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 680 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 650 0 1 {name=l49 lab=P1}
 C {lab_pin.sym} 180 680 0 0 {name=l50 lab=P2}
 C {lab_pin.sym} 220 710 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 680 0 1 {name=l52 lab=VSS}
-T {latch pull-down} 160 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch pull-down; 0.5u, less charge on P1 for no change in offset} 160 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 650 0 1 {name=l53 lab=P2}
 C {lab_pin.sym} 600 680 0 0 {name=l54 lab=P1}
 C {lab_pin.sym} 640 710 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 640 680 0 1 {name=l56 lab=VSS}
-T {latch pull-down} 580 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch pull-down; 0.5u, less charge on P2 for no change in offset} 580 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MPO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 710 0 1 {name=l57 lab=OUTB}
 C {lab_pin.sym} 1020 680 0 0 {name=l58 lab=P1}
 C {lab_pin.sym} 1060 650 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1060 680 0 1 {name=l60 lab=VDD}
-T {output inverter, 0.6u/0.4u into the latch inputs} 1000 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter, 0.3u/0.2u into about 2 um of latch gates} 1000 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MNO1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 650 0 1 {name=l61 lab=OUTB}
 C {lab_pin.sym} 1440 680 0 0 {name=l62 lab=P1}
 C {lab_pin.sym} 1480 710 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1480 680 0 1 {name=l64 lab=VSS}
-T {output inverter, 0.6u/0.4u into the latch inputs} 1420 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output inverter, 0.3u/0.2u into about 2 um of latch gates} 1420 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MPO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l65 lab=OUT}
 C {lab_pin.sym} 180 940 0 0 {name=l66 lab=P2}
 C {lab_pin.sym} 220 910 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 220 940 0 1 {name=l68 lab=VDD}
-T {output inverter, 0.6u/0.4u into the latch inputs} 160 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output inverter, 0.3u/0.2u into about 2 um of latch gates} 160 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 940 0 0 {name=MNO2 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 910 0 1 {name=l69 lab=OUT}
 C {lab_pin.sym} 600 940 0 0 {name=l70 lab=P2}
 C {lab_pin.sym} 640 970 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 640 940 0 1 {name=l72 lab=VSS}
-T {output inverter, 0.6u/0.4u into the latch inputs} 580 990 0 0 0.2 0.2 {}
+T {output inverter, 0.3u/0.2u into about 2 um of latch gates} 580 990 0 0 0.2 0.2 {}
