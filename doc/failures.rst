@@ -452,3 +452,35 @@ to 0.55, while the supply passed 0.6 V. The same deck with the control of
 2221754 ran through. The checkerboard and the pattern benches now ramp the
 supply over 200 ns from cells set by .ic, as the invariants and transistor
 benches do, and the tt runs of both modes pass the ramp.
+
+**A smaller sense amplifier input pair raised the offset.** The first stage
+discharges both D nodes fully in every read, and the input pair's drains and
+channels are the larger part of that load. An input pair of 1u/0.3u in place
+of 2u/0.3u took about 10 fJ off each sense amplifier's read at tt (deck of
+the next note), but the offset sigma at ss_hot rose from 12.19 to 16.00 mV,
+over the 15 mV row, because the narrower pair runs at a higher overdrive and
+the first stage gives less gain over the mismatch of MI1/MI2. A second tail
+of 1u in place of 2u alone gave 13.54 mV. Each figure comes from the 20
+sample decks of the sa_offset bench at ss_hot, rerun with the sizes edited in
+their cells (schematic). The input pair stays at 2u/0.3u, MI1/MI2 and the
+latch pull-ups keep their sizes, and the second tail is 1.5u (12.33 mV from
+the sa_offset bench itself).
+
+**Stopping the first stage after the decision cost more than it saved.** Two
+NMOS in series with the first tail, gated by OUT and OUTB, cut the first
+stage once the latch had decided, so the D nodes were recharged only from
+where they stopped. In a deck of the sense amplifier and output latch alone
+at tt (schematic, driven as in the sa_offset bench), the reset charge fell
+from 34 to 22 fJ a read, but the D node of the winning side stopped a few
+hundred millivolts above ground, so its MI device stayed half on against the
+latch pull-up until SAE fell, and the second stage drew 36 fJ against 29 fJ.
+The amplifier took 73 fJ against 77 fJ and decided about 40 ps later. It was
+not kept.
+
+**Two-finger devices moved the mismatch draw.** Drawing MI1/MI2, MP1/MP2 and
+the second tail with two fingers took about 4 fJ off each read, and the 20
+samples of the sa_offset bench at ss_hot gave a sigma of 8.54 mV. Every
+sample's value changed, sample 6 from -28.1 to +8.0 mV, although the kit's
+mismatch terms depend on the total width and length only, so the figure
+moved with the draw and not with the design. The devices keep one finger,
+which keeps the offset figures comparable with earlier runs.
