@@ -12,8 +12,8 @@
 
 * The predecoders are static. The address settles ahead of START, so the row
 * select is ready long before the precharge is off and WLE rises.
-xpredec_low  RA1 RA0 VDD PA0 PA1 PA2 PA3 VDD VSS predec
-xpredec_high RA3 RA2 VDD PB0 PB1 PB2 PB3 VDD VSS predec
+xpredec_low  RA1 RA0 PA0 PA1 PA2 PA3 VDD VSS predec
+xpredec_high RA3 RA2 PB0 PB1 PB2 PB3 VDD VSS predec
 
 * Predecoded lines: about 80 um along the rows at 0.15 fF/um
 Xwire_pa0 PA0 VSS cparasitic C=12f

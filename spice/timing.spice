@@ -19,6 +19,7 @@ xmode_buf   modeb      mode_int   VDD VSS inverter
 
 * Low through a fast read, held for the whole cycle
 xfast_nand  web        modeb      not_fast   VDD VSS nand2
+xfast_inv   not_fast   fast       VDD VSS inverter
 
 * ------------------------------------------------------------------------------
 *  Precharge release
@@ -49,8 +50,9 @@ xpchb_off   pchb_offb  pchb_off   VDD VSS inverter
 xrbl_stop   not_fast   RBL        rbl_stop   VDD VSS trip_nor2
 xrbl_ok     rbl_stop   rbl_ok     VDD VSS inverter
 
-* The taps start from a trip of their own
-xtrip_gate  RBL        rtrip_gate VDD VSS inverter
+* The taps start from a trip of their own. It is held low in a fast read,
+* which uses none of the taps, so its four gate loads stay still.
+xtrip_gate  fast       RBL        rtrip_gate VDD VSS nor2
 
 * ------------------------------------------------------------------------------
 *  Margin read tap

@@ -48,12 +48,12 @@ C {lab_pin.sym} 1380 300 0 0 {name=l22 lab=P0}
 C {lab_pin.sym} 1420 330 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1420 300 0 1 {name=l24 lab=VSS}
 T {as MN1} 1460 270 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 180 500 0 0 {name=l26 lab=WLB}
 C {lab_pin.sym} 220 530 0 1 {name=l27 lab=WL}
 C {lab_pin.sym} 220 500 0 1 {name=l28 lab=VDD}
-T {32 pass gates and 9 fF of wire} 260 470 0 0 0.25 0.25 {}
+T {32 pass gates and 9 fF of wire; 1.5u, since a slower rise narrows the read pulse and WLB needs less} 260 470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l29 lab=WL}
 C {lab_pin.sym} 780 500 0 0 {name=l30 lab=WLB}
