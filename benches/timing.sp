@@ -382,7 +382,7 @@ xload_done  done_sink  DONE  VDD 0 sg13g2_inv_1
 .save v(VDD) v(CE) v(START) v(DONE) v(PCHB) v(WLE) v(WEN) v(SAE) v(LOAD) v(RWL) v(RBL)
 + v(BL0) v(BLB0) v(BL1) v(BLB1) v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7)
 + v(WL8) v(WL9) v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15)
-+ v(xtiming.rtrip_gate) v(xtiming.fired) v(Q0)
++ v(xtiming.rtrip_gate) v(xtiming.rbl_stop) v(xtiming.fired) v(Q0)
 
 .control
 run
@@ -400,7 +400,8 @@ meas tran wlr_up    when v(WL5)=$&half rise=1 td=$&ce1
 meas tran wlr_down  when v(WL5)=$&half fall=1 td=$&ce1
 meas tran rwl1_up   when v(RWL)=$&half rise=1 td=$&ce1
 meas tran rwl1_down when v(RWL)=$&half fall=1 td=$&ce1
-meas tran trip1     when v(xtiming.rtrip_gate)=$&half rise=1 td=$&ce1
+* a fast read trips on rbl_stop, the taps' own trip being held low
+meas tran trip1     when v(xtiming.rbl_stop)=$&half rise=1 td=$&ce1
 meas tran stop1     when v(xtiming.fired)=$&half rise=1 td=$&ce1
 meas tran sae1      when v(SAE)=$&half rise=1 td=$&ce1
 meas tran bl_sae    find v(BL0)  at=$&sae1

@@ -452,3 +452,30 @@ to 0.55, while the supply passed 0.6 V. The same deck with the control of
 2221754 ran through. The checkerboard and the pattern benches now ramp the
 supply over 200 ns from cells set by .ic, as the invariants and transistor
 benches do, and the tt runs of both modes pass the ramp.
+
+**The trip gate rose only once RBL was near ground.** In the timing bench's
+deck at tt, run by hand with rbl_stop saved, RBL passed half the supply
+79 ps after the read wordline and rbl_stop passed half the supply at 137 ps,
+with RBL already at 0.13 V. The gate's two 8u PMOS in series drove about
+40 fF, so its output waited for the full fall of its input. The not_fast
+PMOS, whose gate is still through a read, is now 24u and the RBL PMOS 6u.
+rbl_stop then rises at 128 ps, and the bitline swing at the wordline fall
+went from 378 to 352 mV on the energy bench at tt. A wider NMOS in the WLE
+NOR (11u against 8u), a row driver with a 1.6u WLE PMOS and a 3.5u wordline
+NMOS, or a 4u wordline NMOS with a 2.2u PMOS each moved the swing by under
+10 mV in the same deck, while adding load on rbl_stop or WLE.
+
+**The timing bench took the write's trip for the read's.** Once the taps'
+own trip was held low in fast reads, the timing bench's wl_to_trip_ns took
+the first rise of rtrip_gate after the read's CE edge, which comes in the
+write cycle, and printed 10.18 ns. The bench now takes a fast read's trip
+on rbl_stop.
+
+**Timestep too small in CSB's pin buffer, again.** On the core with the
+faster trip gate and the held tap trip, the access run at ff_cold stopped in
+fast mode at the CE edge of 230 ns with too small a timestep on CSB's pin
+buffer output, while margin mode ran through. The same deck, run by hand,
+ran through with the SAE wire at 9.1 fF in place of 9 fF, and with the
+predecoder's address inverters at their former 1u/0.5u. The stop follows the
+step sequence at that edge, not a size, and its cause inside the circuit is
+still not found.
