@@ -1,4 +1,4 @@
-.. =======================================================================
+.. ==============================================================================
 ..  failures.rst   design failures met and their fixes
 .. ==============================================================================
 
@@ -484,7 +484,7 @@ sample's value changed, sample 6 from -28.1 to +8.0 mV, although the kit's
 mismatch terms depend on the total width and length only, so the figure
 moved with the draw and not with the design. The devices keep one finger,
 which keeps the offset figures comparable with earlier runs.
-=======
+
 **The trip gate rose only once RBL was near ground.** In the timing bench's
 deck at tt, run by hand with rbl_stop saved, RBL passed half the supply
 79 ps after the read wordline and rbl_stop passed half the supply at 137 ps,
