@@ -452,3 +452,24 @@ to 0.55, while the supply passed 0.6 V. The same deck with the control of
 2221754 ran through. The checkerboard and the pattern benches now ramp the
 supply over 200 ns from cells set by .ic, as the invariants and transistor
 benches do, and the tt runs of both modes pass the ramp.
+
+14. Read energy of the access control
+-------------------------------------
+
+**Smaller control cells pushed START past its budget.** With CE's own pin
+buffer still in front of the control, the clock root at sg13g2_buf_2 and
+every register at sg13g2_dfrbpq_1, the flow still closed
+(setup slack 0.016 ns, START 0.005 ns after the address), but the access
+bench at ss_hot measured CE to START at 1.172 ns and 1.225 ns at its slowest
+access, over the 1.2 ns of the access budget. Split onto its own supply, the
+control drew only 6 fJ less a read for the smaller registers, because their
+energy lies in the wire that each output charges and in the clocking inside
+the cell, which both sizes share. The registers stay as the resizer sizes
+them, and the clock root stays at sg13g2_buf_4.
+
+**One clock gate for the selected edges again put the address after START.**
+Driving all eight registers that a selected edge loads from one
+sg13g2_lgcp_1, to save the second gate's clocking and enable latch (about
+35 fJ a read), left the row address 0.040 ns after START's earliest arrival
+and 0.0075 ns over the registers' 1.0 ns budget at the slow corner. The
+address and mode registers keep their two gates.

@@ -11,9 +11,10 @@ export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export PRE_FLOORPLAN_TCL  = $(PROJECT_ROOT)/flow/preserve.tcl
 
-# The registers and START's own buffer drive the core, so the flow buffers
-# the inputs only
-export BUFFER_PORTS_ARGS  = -inputs
+# No port is buffered. The registers and START's own buffer drive the core,
+# and each input already has the macro's pin buffer, so a second buffer on
+# every pin only added its own energy.
+export DONT_BUFFER_PORTS  = 1
 
 # Both corners are repaired, so hold holds at the fast one too
 export CORNERS           = slow fast

@@ -50,9 +50,9 @@ set_false_path -from [get_clocks done]  -to [get_ports start]
 # ------------------------------------------------------------------------------
 
 # The registers drive the core's nets within core_budget of CE, so that they
-# settle before START's earliest arrival at both corners. START has the
-# access budget's 1.2 ns from the CE pin at ss_hot, and start_budget leaves
-# 0.1 ns of it for the pin buffer.
+# settle before START's earliest arrival at both corners. START must rise
+# within start_budget of CE at the slow corner, and the access bench checks
+# the access budget's 1.2 ns from the CE pin at ss_hot.
 # The registers and START's buffer drive the core's inputs straight over the
 # wires of the top level, up to 24 fF, so each port is loaded with 30 fF
 set_load 0.03 [all_outputs]

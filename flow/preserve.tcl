@@ -1,7 +1,7 @@
 # ==============================================================================
-#  preserve.tcl   keeps the clock root and START's buffers as they are
+#  preserve.tcl   keeps the clock root and START's buffer as they are
 # ==============================================================================
 
-# The resizer would remove START's delay buffer and size its port buffer up,
-# which puts START ahead of the address that it enables
-set_dont_touch [get_cells {clock_root start_delay start_buffer}]
+# The resizer would size START's port buffer up, which puts START ahead of
+# the address that it enables
+set_dont_touch [get_cells {clock_root start_buffer}]

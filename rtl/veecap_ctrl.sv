@@ -26,7 +26,8 @@ module veecap_ctrl (
 
     // One buffer drives every clock pin, so clock tree synthesis finds one
     // sink on CE and builds no tree of its own, which would put two buffers
-    // on every path from CE
+    // on every path from CE. It is also CE's pin buffer, and the macro puts
+    // no other buffer in front of it.
     logic ce_root;
 
 `ifdef SYNTHESIS
@@ -161,23 +162,22 @@ module veecap_ctrl (
     // of inputs. A deselected edge clears active, which reaches START
     // through one gate, and request and acknowledge through the clear, a
     // flop and the XOR, so clearing both never lets a pulse through to
-    // START. The two buffers after the AND hold START behind the address
-    // and data, which pass a clock gate, and the flow keeps them as they
-    // are. The second one drives the wire to the timing block.
-    logic start_early, start_late;
+    // START. The buffer after the AND drives the wire to the timing block.
+    // It is the smallest one, and its slow edge into that wire holds START
+    // behind the address and data, which pass a clock gate. The flow keeps
+    // it as it is.
+    logic start_early;
 
     assign done_n = ~done;
 
 `ifdef SYNTHESIS
     sg13g2_xor2_1 pending_gate (.X(pending), .A(request), .B(acknowledge));
     sg13g2_and3_1 start_gate   (.X(start_early), .A(pending), .B(active), .C(done_n));
-    sg13g2_buf_1  start_delay  (.X(start_late), .A(start_early));
-    sg13g2_buf_2  start_buffer (.X(start), .A(start_late));
+    sg13g2_buf_1  start_buffer (.X(start), .A(start_early));
 `else
     assign pending     = request ^ acknowledge;
     assign start_early = pending & active & done_n;
-    assign start_late  = start_early;
-    assign start       = start_late;
+    assign start       = start_early;
 `endif
 
     // Output enable

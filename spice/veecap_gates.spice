@@ -4,7 +4,8 @@
 
 * The control is the flow's routed netlist, built by make gates into
 * build/gates/veecap_ctrl.spice, which the deck includes. Its own clock
-* buffer on CE and START's buffer come with it.
+* buffer on CE, which is also CE's pin buffer, and START's buffer come
+* with it.
 
 .subckt veecap CE CSB WEB OEB MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
 + Q0 Q1 Q2 Q3 VDD VSS
@@ -13,7 +14,6 @@
 *  Pin buffers
 * ------------------------------------------------------------------------------
 
-xbuf_ce   ce_b   CE   VDD VSS sg13g2_buf_4
 xbuf_csb  csb_b  CSB  VDD VSS sg13g2_buf_1
 xbuf_web  web_b  WEB  VDD VSS sg13g2_buf_1
 xbuf_oeb  oeb_b  OEB  VDD VSS sg13g2_buf_1
@@ -29,11 +29,12 @@ xbuf_d1   d1_b   D1   VDD VSS sg13g2_buf_1
 xbuf_d2   d2_b   D2   VDD VSS sg13g2_buf_1
 xbuf_d3   d3_b   D3   VDD VSS sg13g2_buf_1
 
-* CE's pin buffer drives the control's clock root, one sg13g2_buf_4, and
-* about 40 um of wire. With sg13g2_buf_1 here the tt access run stopped with
-* too small a timestep on ce_b at a CE fall, and with sg13g2_buf_2 the
-* ff_cold access run stopped the same way on CSB's pin buffer at a CE edge.
-Xwire_ce  ce_b   VSS  cparasitic C=6f
+* CE has no pin buffer of its own. The control's clock root, an
+* sg13g2_buf_4, sits at the pin and takes its place, since a second buf_4
+* in front of it cost about 40 fJ a read and one buffer delay of CE to
+* START. An sg13g2_buf_1 or sg13g2_buf_2 on CE in front of the root had
+* stopped the tt and ff_cold access runs with too small a timestep.
+Xwire_ce  CE     VSS  cparasitic C=6f
 
 * DONE runs back from the timing block along START's route
 xbuf_done done_b DONE VDD VSS sg13g2_buf_1
@@ -43,7 +44,7 @@ Xwire_done DONE  VSS  cparasitic C=20f
 *  Access control
 * ------------------------------------------------------------------------------
 
-xctrl ce_b csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b
+xctrl CE csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b
 + d3_b d2_b d1_b d0_b done_b START WE MODE_R RA3 RA2 RA1 RA0
 + CA1 CA0 WD3 WD2 WD1 WD0 OE VDD VSS veecap_ctrl
 
