@@ -473,3 +473,13 @@ sg13g2_lgcp_1, to save the second gate's clocking and enable latch (about
 35 fJ a read), left the row address 0.040 ns after START's earliest arrival
 and 0.0075 ns over the registers' 1.0 ns budget at the slow corner. The
 address and mode registers keep their two gates.
+
+**Early read edges merged closer to DONE's rise.** With CE's separate pin
+buffer removed, a read edge that reached the pin 184 ps before DONE rose at
+ss_hot, or 160 ps before at sf_cold, was merged into the write and its read
+lost (make held_edge), where the control behind the pin buffer had served
+every edge from about 200 ps before DONE's rise. CE now reaches request
+sooner against DONE. Every edge from 111 ps before DONE's rise at ss_hot,
+and 122 ps at sf_cold, to about 300 ps after it was served, so the
+DONE-high window keeps every edge as before. An edge before DONE's rise
+comes within the cycle that it follows and is not served by design.
