@@ -511,3 +511,34 @@ ran through with the SAE wire at 9.1 fF in place of 9 fF, and with the
 predecoder's address inverters at their former 1u/0.5u. The stop follows the
 step sequence at that edge, not a size, and its cause inside the circuit is
 still not found.
+
+14. Read energy of the access control
+-------------------------------------
+
+**Smaller control cells pushed START past its budget.** With CE's own pin
+buffer still in front of the control, the clock root at sg13g2_buf_2 and
+every register at sg13g2_dfrbpq_1, the flow still closed
+(setup slack 0.016 ns, START 0.005 ns after the address), but the access
+bench at ss_hot measured CE to START at 1.172 ns and 1.225 ns at its slowest
+access, over the 1.2 ns of the access budget. Split onto its own supply, the
+control drew only 6 fJ less a read for the smaller registers, because their
+energy lies in the wire that each output charges and in the clocking inside
+the cell, which both sizes share. The registers stay as the resizer sizes
+them, and the clock root stays at sg13g2_buf_4.
+
+**One clock gate for the selected edges again put the address after START.**
+Driving all eight registers that a selected edge loads from one
+sg13g2_lgcp_1, to save the second gate's clocking and enable latch (about
+35 fJ a read), left the row address 0.040 ns after START's earliest arrival
+and 0.0075 ns over the registers' 1.0 ns budget at the slow corner. The
+address and mode registers keep their two gates.
+
+**Early read edges merged closer to DONE's rise.** With CE's separate pin
+buffer removed, a read edge that reached the pin 184 ps before DONE rose at
+ss_hot, or 160 ps before at sf_cold, was merged into the write and its read
+lost (make held_edge), where the control behind the pin buffer had served
+every edge from about 200 ps before DONE's rise. CE now reaches request
+sooner against DONE. Every edge from 111 ps before DONE's rise at ss_hot,
+and 122 ps at sf_cold, to about 300 ps after it was served, so the
+DONE-high window keeps every edge as before. An edge before DONE's rise
+comes within the cycle that it follows and is not served by design.
