@@ -35,8 +35,9 @@ xbuf_done done_b DONE VDD VSS sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 * d_cosim vectors run from the most significant bit down. The control's
-* output delay is the routed control's CE to START at ss_hot, less the pin
-* buffer, bridges and net buffer.
+* output delay is the routed control's CE to START at ss_hot (0.952 ns on
+* the access bench), less the 0.133 ns of the pin buffer, bridges and net
+* buffer.
 *
 * Both bridges work on levels scaled by the supply, as a CMOS gate on VDD
 * does, so that no control net is driven above its buffer's ramping supply.
@@ -83,7 +84,7 @@ bscale_we     we_d     0 v = v(u_we)*v(VDD)
 bscale_start  start_d  0 v = v(u_start)*v(VDD)
 
 .model pin_bridge adc_bridge in_low=0.45 in_high=0.55 rise_delay=10p fall_delay=10p
-.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=1.0n
+.model control    d_cosim    simulation="$ROOT/build/cosim/veecap_ctrl.so" delay=0.82n
 .model net_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------------------------

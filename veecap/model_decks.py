@@ -98,7 +98,7 @@ def current_deck(prologue_text):
         "* RBL's own loads in the timing block",
         "xrbl_pre RBL PCHB VDD replica_precharge",
         "xrbl_stop LOW RBL rbl_stop VDD 0 trip_nor2",
-        "xtrip RBL rtrip VDD 0 inverter",
+        "xtrip HIGH RBL rtrip VDD 0 nor2",
         "",
     ]
     lines += array_state()
@@ -263,8 +263,7 @@ def control_deck(prologue_text):
         "Rdone   pin_done DONE 500",
         "Vlow    LOW     0  0",
         "",
-        "xbuf_ce   ce_b   CE   VDD 0 sg13g2_buf_4",
-        "Xwire_ce  ce_b   0    cparasitic C=6f",
+        "Xwire_ce  CE     0    cparasitic C=6f",
         "xbuf_csb  csb_b  CSB  VDD 0 sg13g2_buf_1",
         "xbuf_web  web_b  WEB  VDD 0 sg13g2_buf_1",
         "xbuf_done done_b DONE VDD 0 sg13g2_buf_1",
@@ -272,7 +271,7 @@ def control_deck(prologue_text):
     for pin in CONTROL_PINS[2:]:
         lines.append(f"xbuf_{pin} {pin}_b LOW VDD 0 sg13g2_buf_1")
     lines += [
-        "xctrl ce_b csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b",
+        "xctrl CE csb_b web_b oeb_b mode_b a5_b a4_b a3_b a2_b a1_b a0_b",
         "+ d3_b d2_b d1_b d0_b done_b START WE MODE_R RA3 RA2 RA1 RA0",
         "+ CA1 CA0 WD3 WD2 WD1 WD0 OE VDD 0 veecap_ctrl",
         "Xwire_start START 0 cparasitic C=20f",
