@@ -82,8 +82,8 @@ of CE except OEB, which acts at once.
 
 A read starts when CE rises with CSB low and WEB high. The control registers
 A, D, WEB and MODE and raises START. The timing block turns the precharge off
-and enables the predecoders, and one wordline rises together with the replica
-wordline. When the replica bitline trips, the tap chosen by MODE passes and
+and raises WLE to the row drivers, and one wordline rises together with the
+replica wordline. When the replica bitline trips, the tap chosen by MODE passes and
 SAE rises. The sense amplifiers resolve and the output latches load Q. The
 wordline falls shortly after SAE, through a short path from the replica trip
 to the row drivers, and then the precharge returns. DONE then tells the
@@ -111,13 +111,15 @@ A deselected cycle raises no wordline, leaves the precharge on and fires no
 sense amplifier. Q holds through it. OEB gates Q in transistors, so Q stays at
 0 while OEB is high, also during and after the supply ramp.
 
-CE drives one sg13g2_buf_4 inside the control and no clock tree. The
+CE's pin buffer is the control's own clock root, one sg13g2_buf_4, and
+there is no clock tree. The
 address, mode and write enable registers are clocked through two
 sg13g2_lgcp_1 clock gates that pass selected edges only, and the write data
 registers through one that passes write edges only. A deselected edge
 therefore clocks only the sequencing flops and a latch of CSB, and the
 address and data pins may toggle in a deselected cycle without loading the
-core. The outputs of the flow are not buffered.
+core. Neither the inputs nor the outputs of the flow are buffered, since
+every pin has the macro's own buffer.
 
 The macro has no reset pin. After a deselected edge the registers are
 cleared from ``active`` and the CSB latch, and every output of the control
@@ -629,14 +631,14 @@ node holding 0 beside them.
 5.5 Energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The read energy in fast mode at tt is 2.892 pJ from the supply charge of one
+The read energy in fast mode at tt is 2.598 pJ from the supply charge of one
 read cycle, CE edge to CE edge, against the 2 pJ limit of the specification
-(CI run of commit 945b656, extracted array). The bitline swing of the
-selected row at the read wordline's fall is 378.4 mV there. A deselected
-cycle with every address and data pin toggling takes 0.372 pJ in the same
-run. The read is split by block below (runs/energy_read_attempts.txt, the
-energy bench rerun with one supply a block on commit 6010672, whose total
-equals that of the CI run).
+(CI run of commit 91897ca, extracted array). The bitline swing of the
+selected row at the read wordline's fall is 332.3 mV there. A deselected
+cycle with every address and data pin toggling takes 0.248 pJ in the same
+run. The read is split by block below (runs/energy_read_attempts.txt,
+attempt 6, the energy bench rerun with one supply a block on commit
+35725c0, whose total equals that of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -645,23 +647,25 @@ equals that of the CI run).
    * - Block
      - Energy (pJ)
    * - Bit slices: precharge, mux, sense amplifier, write driver, output
-     - 0.761
+     - 0.684
    * - Row decoder and replica wordline
-     - 0.263
+     - 0.231
    * - Column decoder
-     - 0.101
+     - 0.079
    * - Timing
-     - 0.686
+     - 0.638
    * - Routed control with its pin and net buffers
-     - 1.074
+     - 0.959
    * - Output loads of the bench
-     - 0.008
+     - 0.007
    * - Total
-     - 2.892
+     - 2.598
 
 The array draws its energy through the precharge, so it shows none of its own.
-The control's share was split further in the same run, with one supply for
-each group of its cells, as listed below.
+The control's share was split further with one supply for each of its cells
+and each pin buffer of the macro, on the present control with the core
+before attempt 6 (runs/energy_control_r2_tt.txt, read_pj 2.791 there), as
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -670,15 +674,19 @@ each group of its cells, as listed below.
    * - Cell group of the control
      - Energy (pJ)
    * - Flops (sg13g2_dfrbpq_1 and _2)
-     - 0.560
+     - 0.559
    * - Clock gates and CSB latch (sg13g2_lgcp_1, sg13g2_dllrq_1)
-     - 0.181
-   * - Other cells, clock root and START buffers
-     - 0.191
-   * - Input buffers of the flow
-     - 0.045
+     - 0.182
+   * - Clock root (sg13g2_buf_4, also CE's pin buffer)
+     - 0.073
+   * - START's gates and buffer
+     - 0.078
+   * - Other cells of the control
+     - 0.020
    * - Pin buffers of the macro
-     - 0.097
+     - 0.042
+   * - DONE's net buffer
+     - 0.023
 
 The standby leakage of the array at ff, 1.32 V and 125 C (bcs) is 2.386 uA, of
 which the cells take 1.914 uA and the bitlines 0.472 uA.
