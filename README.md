@@ -36,31 +36,31 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 945b656 (2026-12-24), kept whole in runs/ci_run.log, with every figure by corner in runs/ci_figures.txt and the cost by bench in runs/ci_time.txt. It took 1 h 03 min on 8 cores (365.6 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF FAIL for the macro, exit status 2: the checkerboard at tt stopped in both modes in its 10 ns supply ramp with too small a timestep, so those two runs gave no figure, and energy_read was missed as listed. Every other row was met at every corner it names, and the four planted faults were caught. The checkerboard and pattern benches now ramp the supply over 200 ns, as the invariants bench does (commit 1c34e5d, doc/failures.rst). The whole CI was not rerun on that commit. Its six checkerboard runs were started by hand with `signoff sim signoff/veecap.toml checkerboard --corner tt,ss_hot,ff_cold,sf_cold,fs_hot -j 6`, and their result is given in the checkerboard rows below.
+The figures below come from `bash .ci/run` on a clean clone of commit 91897ca (2026-12-24), kept whole in runs/ci_run.log, with every figure by corner in runs/ci_figures.txt and the cost by bench in runs/ci_time.txt. It took 1 h 19 min on 8 cores (494.2 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, exit status 0. Every row was met at every corner it names but the read energy, which is listed, and the four planted faults were caught.
 
 The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors, with its flops and latches held at zero through the supply ramp. The invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
 
-The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. A deselected cycle with every address and data pin toggling costs 0.37 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). A CE edge anywhere in the DONE-high window is now held and served (runs/held_edge.txt).
+The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. Its clock root is CE's pin buffer, and the flow buffers no port. A deselected cycle with every address and data pin toggling costs 0.25 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). A CE edge anywhere in the DONE-high window is held and served (runs/held_edge.txt).
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Invariants, both modes | 0 errors | 0 | every corner, 10 runs | extracted array | met |
-| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner in the CI run but tt, where it stopped in the 10 ns ramp; with the 200 ns ramp (1c34e5d, hand run) 0 errors and 256 bits at every corner | extracted array | met, tt on the hand run |
-| Checkerboard, margin mode | 0 errors, 256 bits | stopped in the CI run; the hand run with the 200 ns ramp (16 ns cycles) had not ended when this was written | tt | extracted array | not measured |
-| Read access, fast | 4 ns | 3.307 ns | ss_hot | extracted array | met |
-| Read access, margin | 8 ns | 4.130 ns | ss_hot | extracted array | met |
-| Bitline split, fast | 100 mV | 278.2 mV | sf_cold | extracted array | met |
-| Bitline split, margin | 200 mV | 788.6 mV | sf_cold | extracted array | met |
-| Write margin, fast, 1.08 V, -40 C, both polarities | 0 ps | 864.6 ps | ff_cold | extracted array | met |
+| Checkerboard, fast mode | 0 errors, 256 bits | 0 errors, 256 bits | every corner | extracted array | met |
+| Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | extracted array | met |
+| Read access, fast | 4 ns | 3.226 ns | ss_hot | extracted array | met |
+| Read access, margin | 8 ns | 4.073 ns | ss_hot | extracted array | met |
+| Bitline split, fast | 100 mV | 263.3 mV | sf_cold | extracted array | met |
+| Bitline split, margin | 200 mV | 792.2 mV | sf_cold | extracted array | met |
+| Write margin, fast, 1.08 V, -40 C, both polarities | 0 ps | 868.4 ps | ff_cold | extracted array | met |
 | Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
 | Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
-| Read energy, fast, tt | 2 pJ | 2.892 pJ | tt | extracted array | open |
-| Model against transistors, fast access | 15% | 3.50% | fs_hot (1.65 to 3.50% over the five corners) | model against extracted array | met |
+| Read energy, fast, tt | 2 pJ | 2.598 pJ | tt | extracted array | open |
+| Model against transistors, fast access | 15% | 5.83% | ss_hot (3.47 to 5.83% over the five corners) | model against extracted array | met |
 | Logic bench failures | 0 | 0 | | RTL, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
-| Setup slack, slow and fast, 5% derate | 0 ns | 0.055 ns | | routed control, OpenROAD | met |
+| Setup slack, slow and fast, 5% derate | 0 ns | 0.048 ns | | routed control, OpenROAD | met |
 | Hold slack, slow and fast, 5% derate | 0 ns | 0.121 ns | | routed control, OpenROAD | met |
 | Routing and antenna violations | 0 | 0 | | routed control, OpenROAD | met |
 | Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.386 uA | ff_cold at 125 C | extracted array | met |
@@ -71,33 +71,33 @@ The project's own rows, from the same run, are given below.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Read current of one cell, drawn array | 15 uA or more | 37.21 uA | ss_hot | extracted array |
-| DONE low before the next CE edge, both modes | 1 ns or more | 1.704 ns | ss_hot, fast | extracted array |
-| DONE low before the next CE edge, longest write | 1 ns or more | 1.734 ns | ss_hot at 1.08 V, -40 C | extracted array |
+| DONE low before the next CE edge, both modes | 1 ns or more | 1.936 ns | ss_hot, fast | extracted array |
+| DONE low before the next CE edge, longest write | 1 ns or more | 1.883 ns | ss_hot at 1.08 V, -40 C | extracted array |
 | Sense amplifier offset, 20 samples | within 100 mV | -28.11 mV | ss_hot | schematic |
-| Sense amplifier offset sigma, 20 samples | 15 mV or less | 12.19 mV | ss_hot | schematic |
+| Sense amplifier offset sigma, 20 samples | 15 mV or less | 12.33 mV | ss_hot | schematic |
 | Write flip of a cell, 10 samples | 1500 ps or less | 1158.2 ps | sf_cold | extracted cell, schematic column |
-| START after address and data | 0 ns or more | 0.027 ns | | routed control, OpenROAD |
-| Sense offset, mean and six sigma | 100 mV or less | 66.66 mV | tt | model from schematic sense amplifiers |
+| START after address and data | 0 ns or more | 0.005 ns | | routed control, OpenROAD |
+| Sense offset, mean and six sigma | 100 mV or less | 84.06 mV | fs_hot (57.91 to 84.06 mV over the five corners) | model from schematic sense amplifiers |
 
 The benches also print the figures that the design review asks for. The ones below come from the same run.
 
 | Figure | Value | Where |
 |---|---|---|
-| CE to START, START to wordline, wordline to SAE, SAE to Q | 1.133, 1.068, 0.384, 0.722 ns | ss_hot, fast |
+| CE to START, START to wordline, wordline to SAE, SAE to Q | 0.949, 1.139, 0.389, 0.748 ns | ss_hot, fast |
 | Same stages, budget of the plan at ss_hot | 1.2, 0.9, 0.4, 0.75 ns | |
-| Wordline to replica wordline skew | -3.9 to -0.2 ps | every corner |
-| DONE's return after CE | 3.22 to 10.30 ns | ff_cold fast to ss_hot margin |
-| Bitline swing at the read wordline fall | 378.4 mV | tt |
-| Energy of a deselected cycle, every pin toggling | 0.372 pJ | tt |
-| Write wordline pulse, fast, 1.08 V, -40 C | 1616 to 3081 ps | ff_cold to ss_hot |
-| Write flip, 1 over 0 and 0 over 1, wordline 50% to both nodes within 10% | 721 to 1297 ps | ff_cold to ss_hot at -40 C |
-| Precharge on after write driver off | 694 ps or more | ff_cold, -40 C, 1.08 V |
+| Wordline to replica wordline skew | -9.8 to -1.8 ps | every corner |
+| DONE's return after CE | 3.12 to 10.07 ns | ff_cold fast to ss_hot margin |
+| Bitline swing at the read wordline fall | 332.3 mV | tt |
+| Energy of a deselected cycle, every pin toggling | 0.248 pJ | tt |
+| Write wordline pulse, fast, 1.08 V, -40 C | 1636 to 3152 ps | ff_cold to ss_hot |
+| Write flip, 1 over 0 and 0 over 1, wordline 50% to both nodes within 10% | 726 to 1300 ps | ff_cold to ss_hot at -40 C |
+| Precharge on after write driver off | 662 ps or more | ff_cold, -40 C, 1.08 V |
 
-The START to wordline stage is 1.068 ns at ss_hot against the plan's 0.9 ns, because the smaller WLE and row driver devices that cut the read energy slow it. The whole access keeps 0.69 ns of the 4 ns limit.
+The START to wordline stage is 1.139 ns at ss_hot against the plan's 0.9 ns, because the smaller WLE and row driver devices and the slower wordline rise that cut the read energy slow it, while CE to START is 0.949 ns against 1.2 ns. The whole access keeps 0.77 ns of the 4 ns limit.
 
-Records that are not part of CI are kept under `runs/`, each with the command that made it. On the final design (commit 6010672): the held read right after a write in the same column (runs/held_read.txt, `make held_read`), served at ss_hot and sf_cold; the all-one power-up of the routed control (runs/powerup_ones.txt), no error; and the read energy split by block and by group of control cells (runs/energy_read_attempts.txt). The read edge moved across DONE's rise (runs/held_edge.txt, `make held_edge`) was run on the clock-gated control with the core before its sizing, and no read was lost from about 200 ps before to 300 ps after DONE's rise at ss_hot and sf_cold. On the control before it the reads were lost from before DONE's rise to 210 ps after it at ss_hot. The write of both polarities is in runs/write_polarities.txt and the d_cosim messages in runs/cosim_warnings_tt.txt. The crossings of the ranges (runs/crossings.txt), the inverse and walking patterns (runs/patterns_tt.txt) and the energy split of runs/energy_blocks_tt.txt are records of earlier designs and were not rerun on this one.
+Records that are not part of CI are kept under `runs/`, each with the command that made it. On the final design (commits 35725c0 to f3fa038, the same circuits): the held read right after a write in the same column (runs/held_read.txt, `make held_read`), served at ss_hot and sf_cold; the read edge moved across DONE's rise (runs/held_edge.txt, `make held_edge`); the all-one power-up of the routed control (runs/powerup_ones.txt), no error; and the read energy split by block (runs/energy_read_attempts.txt, attempt 6), with the control split cell by cell on the same control in runs/energy_control_r2_tt.txt. The write of both polarities is in runs/write_polarities.txt and the d_cosim messages in runs/cosim_warnings_tt.txt. The crossings of the ranges (runs/crossings.txt), the inverse and walking patterns (runs/patterns_tt.txt) and the energy split of runs/energy_blocks_tt.txt are records of earlier designs and were not rerun on this one.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.89 pJ against 2 pJ, five recorded attempts, of which the last two are the clock-gated control and the core sized to its loads) and the CI cost (365.6 core-minutes in the run of 945b656, whose tt checkerboards stopped early, and about 450 estimated with them, against 200, five recorded attempts). The model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.60 pJ against 2 pJ, six recorded attempts, the last with the control, the timing block and row decoder, and the bit slices each cut to its load once more) and the CI cost (494.2 core-minutes in the run of 91897ca against 200, and above the 461 of the timed run of eceada9, five recorded attempts, runs/ci_time.txt). The model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
