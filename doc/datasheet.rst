@@ -111,15 +111,19 @@ A deselected cycle raises no wordline, leaves the precharge on and fires no
 sense amplifier. Q holds through it. OEB gates Q in transistors, so Q stays at
 0 while OEB is high, also during and after the supply ramp.
 
-CE's pin buffer is the control's own clock root, one sg13g2_buf_4, and
-there is no clock tree. The
+CE has no pin buffer of its own. The control's clock root, one
+sg13g2_buf_4, is placed at the CE pin, and there is no clock tree. The
 address, mode and write enable registers are clocked through two
 sg13g2_lgcp_1 clock gates that pass selected edges only, and the write data
 registers through one that passes write edges only. A deselected edge
 therefore clocks only the sequencing flops and a latch of CSB, and the
 address and data pins may toggle in a deselected cycle without loading the
-core. Neither the inputs nor the outputs of the flow are buffered, since
-every pin has the macro's own buffer.
+core. The flow buffers neither the inputs nor the outputs of the control,
+since every other pin has the macro's own sg13g2_buf_1. START is driven by a
+single sg13g2_buf_1 that the flow keeps as it is. In the CI run of commit
+91897ca the routed control closes at the flow's slow and fast corners with
+0.0477 ns of setup slack and 0.1209 ns of hold slack, START arrives
+0.0052 ns after the latest address and data, and no violation is reported.
 
 The macro has no reset pin. After a deselected edge the registers are
 cleared from ``active`` and the CSB latch, and every output of the control
@@ -161,11 +165,11 @@ taken from the CI run of section 9.
      - Where
    * - 0, fast
      - 10 ns
-     - 8.296 ns, read; 8.266 ns, write
+     - 8.063 ns, read; 8.117 ns, write
      - ss_hot (read); ss at 1.08 V and -40 C (write)
    * - 1, margin
      - 16 ns
-     - 10.300 ns, read
+     - 10.070 ns, read
      - ss_hot
 
 The return of DONE after a write in margin mode was not measured. Margin mode
@@ -182,7 +186,7 @@ characterized.
 
 Read access is taken from CE at 50% to the last Q at 50%, and the bitline
 split on the selected pair at SAE at 50%. The figures below come from the CI
-run of commit 945b656, on the extracted array with the schematic periphery
+run of commit 91897ca, on the extracted array with the schematic periphery
 and the routed control in transistors.
 
 .. list-table::
@@ -196,35 +200,35 @@ and the routed control in transistors.
      - Split, margin (mV)
      - DONE return, fast / margin (ns)
    * - tt
-     - 2.056
-     - 2.526
-     - 346.0
-     - 908.5
-     - 5.010 / 6.125
+     - 2.000
+     - 2.512
+     - 317.8
+     - 933.0
+     - 4.862 / 5.990
    * - ss_hot
-     - 3.307
-     - 4.130
-     - 288.3
-     - 805.0
-     - 8.296 / 10.300
+     - 3.226
+     - 4.073
+     - 264.8
+     - 809.6
+     - 8.063 / 10.070
    * - ff_cold
-     - 1.352
-     - 1.661
-     - 380.4
-     - 998.5
-     - 3.220 / 3.886
+     - 1.304
+     - 1.631
+     - 350.4
+     - 1008.9
+     - 3.124 / 3.792
    * - sf_cold
-     - 2.600
-     - 3.247
-     - 278.2
-     - 788.6
-     - 6.460 / 8.011
+     - 2.520
+     - 3.186
+     - 263.3
+     - 792.2
+     - 6.268 / 7.811
    * - fs_hot
-     - 2.626
-     - 3.221
-     - 324.3
-     - 837.9
-     - 6.213 / 7.515
+     - 2.553
+     - 3.169
+     - 294.0
+     - 836.8
+     - 6.044 / 7.327
    * - Limit
      - 4
      - 8
@@ -247,46 +251,52 @@ margin mode value is given in the last column.
      - SAE to Q (ns)
      - Wordline to SAE, margin (ns)
    * - tt
+     - 0.600
      - 0.711
-     - 0.668
-     - 0.237
-     - 0.441
-     - 0.712
+     - 0.235
+     - 0.454
+     - 0.753
    * - ss_hot
-     - 1.133
-     - 1.068
-     - 0.384
-     - 0.722
-     - 1.214
+     - 0.949
+     - 1.139
+     - 0.389
+     - 0.748
+     - 1.251
    * - ff_cold
-     - 0.481
-     - 0.439
-     - 0.152
-     - 0.279
-     - 0.465
+     - 0.401
+     - 0.464
+     - 0.151
+     - 0.288
+     - 0.479
    * - sf_cold
-     - 0.910
-     - 0.843
-     - 0.309
-     - 0.538
-     - 0.962
+     - 0.759
+     - 0.891
+     - 0.316
+     - 0.554
+     - 0.983
    * - fs_hot
-     - 0.910
-     - 0.853
-     - 0.295
-     - 0.569
-     - 0.896
+     - 0.766
+     - 0.911
+     - 0.293
+     - 0.583
+     - 0.920
 
-The replica wordline reaches 50% between 0.17 and 3.88 ps before the read
-wordline at every corner in both modes.
+CE to START at ss_hot is 0.949 ns, and 0.998 ns at the slowest access of the
+bench, against 1.133 ns in the CI run of commit 945b656, before the clock
+root was moved to the CE pin. START to wordline is 71 ps longer there than
+in that run. START's single buffer gives a slower edge into the timing block
+(about 50 ps in runs/energy_control_r2_tt.txt), and the row driver's
+wordline PMOS is smaller. The replica wordline reaches 50% between 1.83 and 9.83 ps before the
+read wordline at every corner in both modes.
 
 Read access at tt against the supply is plotted below from the transistor runs
 of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
 control). These runs came before the margin write delay line was gated by the
 mode, before the sense amplifier's latch pull-ups were lengthened, and before
-the clock-gated control and the sizing of the core to its loads. They were not
-rerun on the present design. At 1.2 V their access is 0.1% longer than that
-of the CI run in fast mode and 0.8% longer in margin mode. The lines are
+the clock-gated control, the sizing of the core to its loads, the clock root
+at the CE pin and the faster replica trip. They were not rerun on this
+design. At 1.2 V their access is 2.9% longer than that of the CI run of
+commit 91897ca in fast mode and 1.4% longer in margin mode. The lines are
 the model's access in each mode, refitted from the model bench run at tt
 (runs/model_curves.txt), and section 7 compares the two.
 
@@ -327,7 +337,7 @@ The write margin is the time from the flip of the cell (both nodes within 10%
 of their rails) to the earliest of the wordline falling, the write driver
 releasing and the precharge returning. It is measured in fast mode at 1.08 V
 and -40 C, at each process corner with its own resistor and capacitor corner,
-on the extracted array (CI run of commit 945b656). Word 0x3F is written 0x5
+on the extracted array (CI run of commit 91897ca). Word 0x3F is written 0x5
 and then 0xA, so two of its cells are written 1 over 0 (rising flip) and two
 0 over 1 (falling flip) in one wordline pulse. Both flips are given, and the
 write margin is the worse of the two margins.
@@ -343,35 +353,35 @@ write margin is the worse of the two margins.
      - Wordline pulse (ps)
      - DONE return (ns)
    * - tt
-     - 1241.2
-     - 942.6
-     - 972.2
-     - 2213.5
-     - 6.295
+     - 1237.4
+     - 958.1
+     - 1001.5
+     - 2238.9
+     - 6.131
    * - ss (wcs)
-     - 1784.5
-     - 1253.9
-     - 1296.8
-     - 3081.3
-     - 8.266
+     - 1852.8
+     - 1263.3
+     - 1299.5
+     - 3152.4
+     - 8.117
    * - ff (bcs)
-     - 864.6
-     - 720.8
-     - 751.8
-     - 1616.3
-     - 4.826
+     - 868.4
+     - 725.8
+     - 767.7
+     - 1636.1
+     - 4.638
    * - sf (wcs)
-     - 1263.5
-     - 1080.3
-     - 1129.0
-     - 2392.5
-     - 6.460
+     - 1301.7
+     - 1091.3
+     - 1140.7
+     - 2442.5
+     - 6.268
    * - fs (bcs)
-     - 1147.7
-     - 855.1
-     - 893.4
-     - 2041.1
-     - 6.155
+     - 1176.5
+     - 872.4
+     - 908.8
+     - 2085.3
+     - 5.984
    * - Limit
      - 0 or more
      -
@@ -380,12 +390,12 @@ write margin is the worse of the two margins.
      - cycle less 1 ns
 
 The falling flip is the later one at every corner, so it sets the write
-margin. The margin of the rising flip is 1270.8 ps at tt and 895.5 ps at ff.
-In the same runs the precharge returns at least 693.6 ps after the write
+margin. The margin of the rising flip is 1280.8 ps at tt and 910.2 ps at ff.
+In the same runs the precharge returns at least 662.4 ps after the write
 drivers release (ff). At their own corners the fast mode checkerboard runs of
-the CI run give a write wordline of 1.12 ns (ff_cold) to 3.12 ns (ss_hot).
-The checkerboard at tt stopped in its supply ramp in that run, so no margin
-mode write wordline is given. Those benches run at looser tolerances than the
+the CI run give a write wordline of 1.13 ns (ff_cold) to 3.17 ns (ss_hot),
+and 1.81 to 1.83 ns at tt. The margin mode checkerboard at tt gives a write
+wordline of 2.92 to 2.95 ns. Those benches run at looser tolerances than the
 others, which read the wordline up to 3% long
 (runs/functional_tolerance.txt).
 
@@ -437,11 +447,8 @@ temperature say so.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The rows of the specification stand as follows in the CI run of commit
-945b656. The checkerboard at tt stopped in both modes in its 10 ns supply
-ramp in that run and gave no figure. The benches have ramped over 200 ns
-since commit 1c34e5d, and the checkerboard at tt was not recorded again in
-CI. The source
-column uses the terms of section 9. The worst value is the worst over every
+91897ca, which runs the design of commit 35725c0. The source column uses
+the terms of section 9. The worst value is the worst over every
 corner that the row names, and sections 5.3 and 7.3 give each corner.
 
 .. list-table::
@@ -463,42 +470,42 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
    * - Checkerboard, fast mode, 256 bits
      - 0 errors
      - 0
-     - every corner but tt
+     - every corner
      - extracted array
-     - met at four corners, no figure at tt
+     - met
    * - Checkerboard, margin mode, 256 bits
      - 0 errors
-     - none
+     - 0
      - tt
      - extracted array
-     - no figure
+     - met
    * - Read access, fast
      - 4 ns
-     - 3.307 ns
+     - 3.226 ns
      - ss_hot
      - extracted array
      - met
    * - Read access, margin
      - 8 ns
-     - 4.130 ns
+     - 4.073 ns
      - ss_hot
      - extracted array
      - met
    * - Bitline split, fast
      - 100 mV
-     - 278.2 mV
+     - 263.3 mV
      - sf_cold
      - extracted array
      - met
    * - Bitline split, margin
      - 200 mV
-     - 788.6 mV
+     - 792.2 mV
      - sf_cold
      - extracted array
      - met
    * - Write margin, fast, 1.08 V, -40 C
      - 0 ps
-     - 864.6 ps
+     - 868.4 ps
      - ff (bcs)
      - extracted array
      - met
@@ -516,14 +523,14 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
      - met
    * - Read energy, fast
      - 2 pJ
-     - 2.892 pJ
+     - 2.598 pJ
      - tt
      - extracted array
      - missed
    * - Model access against transistors, fast
      - 15%
-     - 3.50%
-     - fs_hot
+     - 5.83%
+     - ss_hot
      - model
      - met
    * - Standby leakage, 1.32 V, 125 C (stretch)
@@ -543,7 +550,7 @@ corner that the row names, and sections 5.3 and 7.3 give each corner.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The bit cell and function figures at each corner are given below (CI run of
-commit 945b656).
+commit 91897ca).
 Critical charge is the lowest over both nodes and both polarities of the
 strike, a double exponential with 5 ps rise and 50 ps fall. Read SNM is the
 lowest of 50 fixed-seed mismatch samples at 1.08 V and 125 C, with the mean
@@ -562,7 +569,7 @@ and sigma of the same samples beside it.
      - 29.97
      - 196.96, 219.69, 8.39
      - 0
-     - no figure, stopped in the supply ramp
+     - 0
    * - ss_hot
      - 26.57
      - 216.72, 239.23, 8.47
@@ -584,7 +591,8 @@ and sigma of the same samples beside it.
      - 0
      - 0
 
-While OEB is high, Q stays at or below 12.31 mV at every corner in the
+The margin mode checkerboard at tt read its 256 bits with no error. While
+OEB is high, Q stays at or below 9.95 mV (ff_cold) at every corner in the
 invariants bench of the CI run, from a supply of 0.3 V on.
 
 5.4 Critical charge against supply
@@ -594,9 +602,9 @@ Critical charge of the extracted bit cell at fs_hot (125 C, smallest MIM),
 its worst corner, and at tt is plotted below from runs/qcrit_vdd.txt. A
 strike on a node holding 1 sets the figure at every point, and a node holding
 0 needs about 1.8 times the charge. These runs were made on commit 94ecec5
-and were not rerun on the present design. They simulate the extracted bit
-cell alone, which has not changed since, and their points at fs_hot and
-1.08 V and at tt and 1.2 V equal those of the CI run of commit 945b656.
+and were not rerun on this design. They simulate the extracted bit cell
+alone, which has not changed since, and their points at fs_hot and 1.08 V
+and at tt and 1.2 V equal those of the CI run of commit 91897ca.
 
 .. image:: qcrit_vdd.png
 
@@ -694,7 +702,7 @@ which the cells take 1.914 uA and the bitlines 0.472 uA.
 5.6 Mismatch of the periphery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The project's mismatch rows are given below (CI run of commit 945b656, fixed
+The project's mismatch rows are given below (CI run of commit 91897ca, fixed
 seeds). The sense
 amplifier runs as a schematic, and the write flip on the column bench with the
 extracted bit cell and the schematic column periphery.
@@ -709,11 +717,11 @@ extracted bit cell and the schematic column periphery.
      - Bound of the project
    * - Sense amplifier offset, 20 samples
      - ss_hot
-     - -28.11 to 19.98 mV
+     - -28.11 to 20.71 mV
      - within 100 mV
    * - Sense amplifier offset sigma
      - ss_hot
-     - 12.19 mV
+     - 12.33 mV
      - 15 mV or less
    * - Write flip of a cell, 10 samples
      - sf_cold
@@ -725,7 +733,7 @@ extracted bit cell and the schematic column periphery.
      - 15 uA or more
    * - Sense amplifier offset, mean and six sigma, model
      - tt
-     - 66.66 mV
+     - 68.38 mV
      - 100 mV or less
 
 The read current of one cell into a held bitline comes from the sign-off of
@@ -786,8 +794,8 @@ a cell was 1615.8 ps at ss_cold and 1537.8 ps at ss_cap_bcs against 1500 ps,
 and with the kicked data line the column bench gives 1283.5 to 1359.9 ps at
 ss_cold and 1294.2 to 1354.6 ps at ss_cap_bcs over the same 5 samples
 (runs/write_flip_ss_cold.txt). None of the crossing figures above was rerun
-on the present design, with the clock-gated control and the core sized to
-its loads.
+on this design, with the clock-gated control, the core sized to its loads,
+the clock root at the CE pin and the faster replica trip.
 
 7. Model
 --------
@@ -876,7 +884,7 @@ The model leaves out the following effects.
 The model bench compares the model's fast mode access with the access run of
 the whole macro in transistors at the corner's own supply. The stages of both
 at tt and ss_hot are given below (model bench of the CI run of commit
-945b656). The transistor stages are measured on the bench's own access run.
+91897ca). The transistor stages are measured on the bench's own access run.
 
 .. list-table::
    :header-rows: 1
@@ -888,40 +896,41 @@ at tt and ss_hot are given below (model bench of the CI run of commit
      - ss_hot, transistors
      - ss_hot, model
    * - CE to START
-     - 0.711
-     - 0.727
-     - 1.133
-     - 1.128
+     - 0.600
+     - 0.612
+     - 0.949
+     - 0.951
    * - START to wordline
-     - 0.668
-     - 0.673
-     - 1.068
-     - 1.076
+     - 0.711
+     - 0.684
+     - 1.139
+     - 1.093
    * - Wordline to SAE
-     - 0.237
-     - 0.189
-     - 0.384
-     - 0.298
+     - 0.235
+     - 0.174
+     - 0.389
+     - 0.276
    * - SAE to Q
-     - 0.441
-     - 0.425
-     - 0.722
-     - 0.691
+     - 0.454
+     - 0.439
+     - 0.748
+     - 0.718
    * - Access
-     - 2.056
-     - 2.013
-     - 3.307
-     - 3.193
+     - 2.000
+     - 1.908
+     - 3.226
+     - 3.038
    * - Split (mV)
-     - 346.0
-     - 325.8
-     - 288.3
-     - 284.1
+     - 317.8
+     - 308.9
+     - 264.8
+     - 270.8
 
-The model's access is 2.08% shorter than the transistors' at tt and 3.46%
+The model's access is 4.59% shorter than the transistors' at tt and 5.83%
 shorter at ss_hot, against the 15% that the specification allows at each
 corner. The wordline to SAE stage is where the model falls short most, by
-48 ps at tt and 86 ps at ss_hot, against a total of 43 and 114 ps.
+61 ps at tt and 113 ps at ss_hot, against a total of 92 and 188 ps. START
+to wordline is 27 and 46 ps short.
 
 The sign-off runs the model bench at all five corners, and the same CI run
 gave the access figures below. The transistor access comes from
@@ -938,40 +947,40 @@ corner.
      - Model error
      - Split, transistors / model (mV)
    * - tt
-     - 2.056
-     - 2.013
-     - -2.08%
-     - 346.0 / 325.8
+     - 2.000
+     - 1.908
+     - -4.59%
+     - 317.8 / 308.9
    * - ss_hot
-     - 3.307
-     - 3.193
-     - -3.46%
-     - 288.3 / 284.1
+     - 3.226
+     - 3.038
+     - -5.83%
+     - 264.8 / 270.8
    * - ff_cold
-     - 1.352
-     - 1.329
-     - -1.65%
-     - 380.4 / 346.8
+     - 1.304
+     - 1.259
+     - -3.47%
+     - 350.4 / 328.7
    * - sf_cold
-     - 2.600
-     - 2.535
-     - -2.48%
-     - 278.2 / 258.8
+     - 2.520
+     - 2.392
+     - -5.09%
+     - 263.3 / 248.4
    * - fs_hot
-     - 2.626
-     - 2.534
-     - -3.50%
-     - 324.3 / 321.0
+     - 2.553
+     - 2.407
+     - -5.71%
+     - 294.0 / 303.7
 
-The model is shorter than the transistors at every corner, by 3.50% at worst
-(fs_hot) and 1.65% at least (ff_cold).
+The model is shorter than the transistors at every corner, by 5.83% at worst
+(ss_hot) and 3.47% at least (ff_cold).
 
 Against supply at tt, the model's curve (runs/model_curves.txt) and the
 transistor points of runs/access_vdd_tt.txt compare as follows. Both are
 drawn in the plot of section 4.2. Both records are of earlier designs and
-were not rerun on the present one. The curve was refitted from the model
-bench of an earlier CI run, and at 1.2 V it lies 0.3% below the model's
-access of the CI run of commit 945b656 in fast mode.
+were not rerun on this one. The curve was refitted from the model bench of
+an earlier CI run, and at 1.2 V it lies 5.2% above the model's access of
+the CI run of commit 91897ca in fast mode.
 
 .. list-table::
    :header-rows: 1
@@ -1002,7 +1011,7 @@ access of the CI run of commit 945b656 in fast mode.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The failure probability of one bit in one access, as log10, is given below at
-tt and ss_hot from the model (model bench of the CI run of commit 945b656).
+tt and ss_hot from the model (model bench of the CI run of commit 91897ca).
 
 .. list-table::
    :header-rows: 1
@@ -1018,38 +1027,40 @@ tt and ss_hot from the model (model bench of the CI run of commit 945b656).
    * - 1.08
      - -150.4
      - -150.4
-     - -96.1
+     - -97.6
+     - -129.3
      - -136.9
-     - -136.9
-     - -107.8
+     - -109.4
    * - 1.20
+     - -164.0
      - -183.8
-     - -183.8
-     - -150.8
-     - -161.0
+     - -152.8
+     - -137.8
      - -165.6
-     - -145.4
+     - -147.1
    * - 1.32
-     - -191.0
+     - -160.4
      - -216.8
-     - -226.2
-     - -163.4
+     - -228.6
+     - -136.6
      - -193.8
-     - -183.4
+     - -185.1
 
-At low supply the SNM sets the read figure in both modes. In fast mode the
-split against the offset takes over between 1.2 and 1.32 V at tt and between
-1.08 and 1.2 V at ss_hot, where the SNM has grown and the offset sigma rises
-faster than the split. The write figure falls with supply at both corners,
-because the cell's flip, helped by the kicked data line, shortens faster than
-the fast write pulse. Of these two corners, the worst figure is -96.1, a
-write at tt and 1.08 V.
+The SNM sets the margin mode read figure, which falls with supply as the
+SNM grows. At tt and 1.08 V it sets the fast figure too, so both modes give
+-150.4 there. In fast mode the split against the offset sets
+it from 1.2 V on at tt and at every supply at ss_hot, where the fast split
+is smallest. The fast read figure rises again from 1.2 to 1.32 V at both
+corners, because the offset sigma grows faster than the split. The write
+figure falls with supply at both corners, because the cell's flip, helped by
+the kicked data line, shortens faster than the fast write pulse. Of these
+two corners, the worst figure is -97.6, a write at tt and 1.08 V.
 
 The plot below gives the same kind of figure over the supply range in steps
 of 20 mV. It was refitted (runs/model_curves.txt) from the model bench of an
 earlier CI run, before the clock-gated control and the sizing of the core,
-and was not redrawn for the present design, so its values differ from the
-table above.
+and was not redrawn for this design, so its values differ from the table
+above.
 
 .. image:: failure_vdd.png
 
@@ -1068,28 +1079,28 @@ is given below, as log10, with the supply where it falls.
    * - tt
      - -150.4 (1.08 V)
      - -150.4 (1.08 V)
-     - -96.1 (1.08 V)
+     - -97.6 (1.08 V)
    * - ss_hot
+     - -129.3 (1.08 V)
      - -136.9 (1.08 V)
-     - -136.9 (1.08 V)
-     - -107.8 (1.08 V)
+     - -109.4 (1.08 V)
    * - ff_cold
+     - -139.7 (1.32 V)
      - -158.1 (1.08 V)
-     - -158.1 (1.08 V)
-     - -144.9 (1.08 V)
+     - -147.1 (1.08 V)
    * - sf_cold
-     - -161.5 (1.08 V)
+     - -146.6 (1.08 V)
      - -184.5 (1.08 V)
-     - -91.8 (1.08 V)
+     - -93.0 (1.08 V)
    * - fs_hot
+     - -92.1 (1.32 V)
      - -96.3 (1.08 V)
-     - -96.3 (1.08 V)
-     - -72.3 (1.08 V)
+     - -73.6 (1.08 V)
 
-The worst write figure is -72.3, at fs_hot and 1.08 V. At that corner's own
-supply the fast write pulse of 2052 ps lies 18.0 sigma above the mean cell
-flip of 984 ps (sigma 59 ps). The worst fast read figure is -96.3, at fs_hot
-and 1.08 V. The figures at tt and ss_hot equal those of the table above, which
+The worst write figure is -73.6, at fs_hot and 1.08 V. At that corner's own
+supply the fast write pulse of 2062 ps lies 18.2 sigma above the mean cell
+flip of 984 ps (sigma 59 ps). The worst fast read figure is -92.1, at fs_hot
+and 1.32 V. The figures at tt and ss_hot equal those of the table above, which
 comes from the same runs.
 
 8. Runs outside the sign-off and figures not measured
