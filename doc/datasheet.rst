@@ -135,14 +135,19 @@ The request of the control toggles on every selected edge, and its next
 state does not depend on DONE or on the acknowledge. A CE edge that arrives
 while DONE is high is held and served when DONE falls. This was measured on
 the whole macro in fast mode at 10 ns cycles, with a read edge moved across
-DONE's rise after a write (runs/held_edge.txt). No read was lost at ss_hot
-from 204.9 ps before to 301.3 ps after DONE's rise, nor at sf_cold from
-234.7 ps before to 267.8 ps after it. That run was made on commit a804296,
-with the clock-gated control and the core before its sizing, and was not
-rerun on the present core. A read held to the middle of the DONE-high
-window of a write in the same column read the right word at both corners
-(runs/held_read.txt, commit 6010672). Every cycle must still respect the
-minimum cycle of section 4.
+DONE's rise after a write (runs/held_edge.txt). The record of that run is of
+commit a804296, with the clock-gated control, CE's own pin buffer and the
+core before its sizing, and it was not rerun on this design. There no read
+was lost at ss_hot from 204.9 ps before to 301.3 ps after DONE's rise, nor
+at sf_cold from 234.7 ps before to 267.8 ps after it.
+
+A read held to the middle of the DONE-high window of a write in the same
+column, 1017.2 ps after DONE's rise at ss_hot and 782.2 ps after it at
+sf_cold, was served when DONE fell and read the right word at both corners.
+When its wordline rose, every bitline of the read columns was at 1092 mV or
+more (runs/held_read.txt, on commit f3fa038, which holds the design of
+commit 35725c0). Every cycle must still respect the minimum cycle of
+section 4.
 
 4. Timing
 ---------
@@ -1127,35 +1132,32 @@ design. Their benches now ramp the supply over 200 ns.
    * - All-one power-up
      - The invariants sequence with all 15 flops and the four latches of
        the routed control starting at one, at tt, in fast mode with some
-       margin mode cycles, on commit 6010672. No wordline or write enable
-       rose during the supply ramp.
+       margin mode cycles, on commit f3fa038 (the design of commit
+       35725c0). No wordline or write enable rose during the supply ramp.
      - runs/powerup_ones.txt
    * - Held edge
      - A read edge moved across DONE's rise after a write, in steps of
        50 ps or less, at ss_hot and sf_cold in fast mode, on commit
-       a804296 (core before its sizing). No read was lost.
+       a804296 (CE's own pin buffer, core before its sizing), not rerun
+       on this design. No read was lost.
      - runs/held_edge.txt
    * - Held read
      - A read in the same column as the preceding write, held to the
        middle of the write's DONE-high window, at ss_hot and sf_cold in
-       fast mode, on commit 6010672. The right word was read.
+       fast mode, on commit f3fa038 (the design of commit 35725c0). The
+       right word was read.
      - runs/held_read.txt
 
 The following figures are not given, because they have not been measured.
 
 * The model at any crossing.
-* The checkerboard at tt in either mode in the CI run of commit 945b656,
-  where it stopped in its 10 ns supply ramp. It is being rerun outside CI
-  with the 200 ns ramp, and no result was recorded when this datasheet was
-  written.
-* The inverse and walking patterns on the present design, in margin mode and
-  at any corner but tt.
+* The inverse and walking patterns in margin mode and at any corner but
+  tt.
 * Setup and hold times of the inputs against CE, and cycles shorter than 10 ns
   in fast mode and 16 ns in margin mode.
 * The return of DONE after a write in margin mode, and the write margin in
   margin mode.
-* Held edges outside ss_hot and sf_cold, and held edges on the core sized to
-  its loads.
+* Held edges outside ss_hot and sf_cold, and held edges on this design.
 * Read energy in margin mode, write energy, and read energy at any corner but
   tt. Standby leakage at any point but ff, 1.32 V and 125 C and the crossings.
 * Any figure of the drawn periphery or control, since only the array is drawn.
@@ -1163,8 +1165,8 @@ The following figures are not given, because they have not been measured.
 * Power-up with the control starting from all ones at any corner but tt or
   in margin mode, and from any state but all zeros (the co-simulation of the
   invariants and checkerboard benches) and all ones.
-* The supply sweeps of access and critical charge, the crossings and the
-  model's curves on the present design.
+* The supply sweeps of access and critical charge, the crossings, the
+  model's curves and the inverse and walking patterns on this design.
 * Noise. No noise analysis was run, and the transient runs carry no device
   noise.
 
@@ -1187,7 +1189,10 @@ schematic, since part of the circuit is not drawn.
        (xschem leaves and SPICE above them). The access, write and energy
        benches run the routed control in kit transistors, and the invariants
        and checkerboard benches run it through d_cosim, at reltol 2e-3 and a
-       charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
+       charge tolerance of 3e-14 C (runs/functional_tolerance.txt). The
+       d_cosim stand-in delays its outputs by 0.82 ns, the routed control's
+       CE to START at ss_hot (0.952 ns) less the 0.133 ns of pin buffer,
+       bridges and net buffer that the benches add around it.
    * - extracted cell
      - The extracted bit cell alone
    * - schematic
@@ -1207,12 +1212,14 @@ holds the command that made it.
      - Command and design
      - Record
    * - CI run
-     - ``bash .ci/run`` on a clean clone of commit 945b656, on 8 cores, in
-       1 h 03 min (366 core-minutes). It ended SIGNOFF PASS for the array
-       and SIGNOFF FAIL for the macro, because the checkerboard at tt
-       stopped in its supply ramp in both modes and the read energy was
-       missed. The three planted faults of the macro were caught. Every
-       figure of sections 4.1 to 4.3, 5.2, 5.3, 5.5 (read and idle energy,
+     - ``bash .ci/run`` on a clean clone of commit 91897ca, on 8 cores, in
+       1 h 19 min (494.2 core-minutes). Commit 91897ca holds the design of
+       commit 35725c0 and adds records only. The run exited 0 with SIGNOFF
+       PASS for the array and SIGNOFF OPEN for the macro, whose 26 of 27
+       rows were met and whose read energy is missed and listed as open.
+       Every run gave its figures, and the three planted faults of the
+       macro and the one of the array were caught. Every figure of sections
+       4.1 to 4.3, 5.2, 5.3, 5.5 (read and idle energy, bitline swing,
        leakage), 5.6, 7.3 and 7.4 comes from this run unless another record
        is named.
      - runs/ci_figures.txt for every figure by corner, runs/ci_run.log,
@@ -1226,9 +1233,10 @@ holds the command that made it.
      - ``signoff sim runs/crossings.toml`` at four crossings
      - runs/crossings.txt
    * - Energy by block
-     - The energy bench at tt rerun with one supply a block and one for each
-       cell group of the control, on commit 6010672
-     - runs/energy_read_attempts.txt
+     - The energy bench at tt rerun with one supply a block on commit
+       35725c0 (attempt 6), and with one supply for each cell group of the
+       control on the same control with the core before attempt 6
+     - runs/energy_read_attempts.txt, runs/energy_control_r2_tt.txt
    * - Model curves
      - ``runs/model_curves.py`` on the tt and ss_hot model bench folders of
        an earlier CI run, before the clock-gated control
@@ -1239,13 +1247,13 @@ holds the command that made it.
      - runs/patterns_tt.txt
    * - All-one power-up
      - ``signoff sim signoff/veecap.toml powerup_ones --corner tt -j 1`` on
-       commit 6010672
+       commit f3fa038, the design of commit 35725c0
      - runs/powerup_ones.txt
    * - Held edge
-     - ``make held_edge`` on commit a804296
+     - ``make held_edge`` on commit a804296, not rerun on this design
      - runs/held_edge.txt
    * - Held read
-     - ``make held_read`` on commit 6010672
+     - ``make held_read`` on commit f3fa038, the design of commit 35725c0
      - runs/held_read.txt
    * - Write polarities
      - The write bench with both polarities at sf_cold and ff_cold, on
