@@ -69,8 +69,10 @@ named here is committed under ``runs/`` with the command that made it.
      - logic bench (tb/veecap_ctrl_tb.sv) forces START set and clear at
        power-up, and its planted self-holding START fault must fail it.
        reset test in Icarus counts unknown outputs after two deselected
-       edges. The invariants bench started with the control all one is
-       pending, since the d_cosim shim starts every flop at zero.
+       edges. The d_cosim shim starts every flop at zero, so the invariants
+       sequence with the routed control's flops and latches all at one was
+       run in transistors on commit f3fa038 (the design of commit 35725c0),
+       with no error (runs/powerup_ones.txt).
    * - 6
      - serious
      - With 6 fF of Cm the capacitors supply about 10 fC, not 14 fC, at
@@ -125,12 +127,14 @@ named here is committed under ``runs/`` with the command that made it.
      - serious
      - START may reach the decoder before the row address in the routed
        control, so the previous row's wordline opens for 0.2 ns.
-     - A kit delay cell holds START back in the routed control, kept
-       through the flow's buffer removal. The decoder is enabled only after
-       the precharge is off, which adds the timing block's own delay.
+     - START leaves the routed control through one sg13g2_buf_1 that the
+       flow keeps as it is. The decoder is enabled only after the precharge
+       is off, which adds the timing block's own delay.
      - flow bench, ``start_lead_ns`` (START's earliest arrival less the
        latest address and data arrival, worst of the slow and fast
-       corners), held by the project's row ``flow_start_order``.
+       corners), held by the project's row ``flow_start_order``. In the CI
+       run of commit 91897ca START arrives 0.0052 ns after the latest
+       address and data, with no violation.
    * - 14
      - serious
      - A wiring slip that reaches only half of the rows passes a
@@ -152,8 +156,8 @@ named here is committed under ``runs/`` with the command that made it.
        the control's wires.
      - The access, write and energy benches run the routed control in
        transistors (spice/veecap_gates.spice and the flow's netlist), with
-       its START delay cell, its clock tree on CE and wire loads on START,
-       WE, the address and data buses and OE. LOAD opens two stages after
+       START's kept buffer, the clock root at the CE pin and wire loads on
+       START, WE, the address and data buses and OE. LOAD opens two stages after
        SAE; the predecoders are static, so the row decode runs while the
        precharge releases; eight replica
        cells trip the read.
@@ -194,8 +198,10 @@ named here is committed under ``runs/`` with the command that made it.
      - runs/ci_time.txt, the timed run of ``bash .ci/run`` on a clean
        clone of eceada9 with the cost of each bench (461 core-minutes,
        1 h 15 min on 8 cores); the invariants and checkerboard run at looser
-       tolerances (runs/functional_tolerance.txt). The budget is still
-       missed, and signoff/pending keeps the row ci_time with its figure.
+       tolerances (runs/functional_tolerance.txt). The timed CI run of
+       commit 91897ca took 494.2 core-minutes, 1 h 19 min on 8 cores. The
+       budget is still missed, and signoff/pending keeps the row ci_time
+       with its figure.
    * - 20
      - serious
      - The sf_cold runs stopped in the supply ramp, so seven rows had no
@@ -277,8 +283,15 @@ named here is committed under ``runs/`` with the command that made it.
        with every address and data pin toggling); the split by supply
        before and after in runs/energy_control_tt.txt and
        runs/energy_core_tt.txt; the attempts in
-       runs/energy_read_attempts.txt. The CI run of commit 945b656 gives
-       ``read_pj`` 2.892 pJ and ``idle_pj`` 0.372 pJ, so the row is still
+       runs/energy_read_attempts.txt. The sixth attempt cut each part to its
+       load once more: the control (its clock root at the CE pin, no flow
+       buffers, START through one sg13g2_buf_1), the timing block with the
+       row decoder (the faster replica trip, the predecoder enable removed,
+       a smaller wordline PMOS) and the bit slices (the sense amplifier's
+       second stage, the output latch and the column decoder), in
+       runs/energy_control_r2_tt.txt, runs/energy_timing_r2_tt.txt and
+       runs/energy_slice_r2_tt.txt. The CI run of commit 91897ca gives
+       ``read_pj`` 2.598 pJ and ``idle_pj`` 0.248 pJ, so the row is still
        missed and stays in signoff/pending with its best figure.
    * - 27
      - serious
@@ -304,17 +317,18 @@ named here is committed under ``runs/`` with the command that made it.
        each way in one write, and ``write_margin_ps`` is the worse of both.
      - write bench, ``flip_rise_ps`` and ``flip_fall_ps`` with their
        margins (runs/write_polarities.txt and the CI run). In the CI run of
-       commit 945b656 the falling flip is the later at every corner, and the
-       worst write margin is 864.6 ps (ff_cold).
+       commit 91897ca the falling flip is the later at every corner, and the
+       worst write margin is 868.4 ps (ff_cold).
    * - 30
      - minor
      - A read held while DONE is high right after a write in the same
        column was not run.
      - None needed. The held read found the bitlines back at or above the
        1.08 V supply when its wordline rose, and read the right word.
-     - ``make held_read`` on commit 6010672, at ss_hot and sf_cold with the
-       read edge 1039 ps and 802 ps after DONE's rise
-       (runs/held_read.txt).
+     - ``make held_read`` on commit f3fa038 (the design of commit 35725c0),
+       at ss_hot and sf_cold with the read edge 1017 ps and 782 ps after
+       DONE's rise. The bitlines were at 1092 mV or more when the wordline
+       rose (runs/held_read.txt).
    * - 31
      - minor
      - The pin bridge was given a parameter that the adc_bridge does not
