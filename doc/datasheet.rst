@@ -1114,7 +1114,7 @@ comes from the same runs.
 Beyond the benches of the sign-off, the recorded runs below checked
 patterns, a power-up state and held edges that CI does not run. Each found
 no error. The inverse and walking patterns ran on an earlier design, before
-the margin write delay line was gated, and were not rerun on the present
+the margin write delay line was gated, and were not rerun on this
 design. Their benches now ramp the supply over 200 ns.
 
 .. list-table::
