@@ -135,11 +135,13 @@ The request of the control toggles on every selected edge, and its next
 state does not depend on DONE or on the acknowledge. A CE edge that arrives
 while DONE is high is held and served when DONE falls. This was measured on
 the whole macro in fast mode at 10 ns cycles, with a read edge moved across
-DONE's rise after a write (runs/held_edge.txt). The record of that run is of
-commit a804296, with the clock-gated control, CE's own pin buffer and the
-core before its sizing, and it was not rerun on this design. There no read
-was lost at ss_hot from 204.9 ps before to 301.3 ps after DONE's rise, nor
-at sf_cold from 234.7 ps before to 267.8 ps after it.
+DONE's rise after a write, in steps of 50 ps or less (runs/held_edge.txt,
+on commit 4b8dbcf, which holds the design of commit 35725c0). No read was
+lost at ss_hot from 204.2 ps before to 332.6 ps after DONE's rise, nor at
+sf_cold from 222.2 ps before to 298.7 ps after it. The earlier run on
+commit a804296, with CE's own pin buffer and the core before its sizing,
+served every edge from 204.9 ps before to 301.3 ps after DONE's rise at
+ss_hot and from 234.7 ps before to 267.8 ps after it at sf_cold.
 
 A read held to the middle of the DONE-high window of a write in the same
 column, 1017.2 ps after DONE's rise at ss_hot and 782.2 ps after it at
@@ -1138,8 +1140,9 @@ design. Their benches now ramp the supply over 200 ns.
    * - Held edge
      - A read edge moved across DONE's rise after a write, in steps of
        50 ps or less, at ss_hot and sf_cold in fast mode, on commit
-       a804296 (CE's own pin buffer, core before its sizing), not rerun
-       on this design. No read was lost.
+       4b8dbcf (the design of commit 35725c0). No read was lost from
+       204.2 ps before to 332.6 ps after DONE's rise at ss_hot, nor from
+       222.2 ps before to 298.7 ps after it at sf_cold.
      - runs/held_edge.txt
    * - Held read
      - A read in the same column as the preceding write, held to the
@@ -1157,7 +1160,7 @@ The following figures are not given, because they have not been measured.
   in fast mode and 16 ns in margin mode.
 * The return of DONE after a write in margin mode, and the write margin in
   margin mode.
-* Held edges outside ss_hot and sf_cold, and held edges on this design.
+* Held edges and held reads outside ss_hot and sf_cold.
 * Read energy in margin mode, write energy, and read energy at any corner but
   tt. Standby leakage at any point but ff, 1.32 V and 125 C and the crossings.
 * Any figure of the drawn periphery or control, since only the array is drawn.
@@ -1250,7 +1253,7 @@ holds the command that made it.
        commit f3fa038, the design of commit 35725c0
      - runs/powerup_ones.txt
    * - Held edge
-     - ``make held_edge`` on commit a804296, not rerun on this design
+     - ``make held_edge`` on commit 4b8dbcf, the design of commit 35725c0
      - runs/held_edge.txt
    * - Held read
      - ``make held_read`` on commit f3fa038, the design of commit 35725c0

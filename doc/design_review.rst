@@ -342,9 +342,9 @@ named here is committed under ``runs/`` with the command that made it.
      - Request toggles on every selected edge, and its next state rests
        neither on DONE nor on acknowledge while a cycle ends, so DONE loads
        acknowledge before an edge at the same instant can change request.
-     - ``make held_edge`` on commit a804296, with the core before its
-       sizing and not rerun since. The read edge was moved across DONE's
-       rise in steps of 50 ps or less, and no read was lost from 204.9 ps
-       before to 301.3 ps after it at ss_hot, nor from 234.7 ps before to
-       267.8 ps after it at sf_cold (runs/held_edge.txt). The logic bench
-       also places edges at and 50 ps after DONE's rise.
+     - ``make held_edge`` on commit 4b8dbcf (the design of commit
+       35725c0). The read edge was moved across DONE's rise in steps of
+       50 ps or less, and no read was lost from 204.2 ps before to 332.6 ps
+       after it at ss_hot, nor from 222.2 ps before to 298.7 ps after it at
+       sf_cold (runs/held_edge.txt). The logic bench also places edges at
+       and 50 ps after DONE's rise.
