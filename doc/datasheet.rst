@@ -293,8 +293,8 @@ bench, against 1.133 ns in the CI run of commit 945b656, before the clock
 root was moved to the CE pin. START to wordline is 71 ps longer there than
 in that run. START's single buffer gives a slower edge into the timing block
 (about 50 ps in runs/energy_control_r2_tt.txt), and the row driver's
-wordline PMOS is smaller. The replica wordline reaches 50% between 1.83 and 9.83 ps before the
-read wordline at every corner in both modes.
+wordline PMOS is smaller. The replica wordline reaches 50% between 1.83 and
+9.83 ps before the read wordline at every corner in both modes.
 
 Read access at tt against the supply is plotted below from the transistor runs
 of runs/access_vdd_tt.txt (extracted array, schematic periphery, routed
@@ -1055,10 +1055,10 @@ tt and ss_hot from the model (model bench of the CI run of commit 91897ca).
 
 The SNM sets the margin mode read figure, which falls with supply as the
 SNM grows. At tt and 1.08 V it sets the fast figure too, so both modes give
--150.4 there. In fast mode the split against the offset sets
-it from 1.2 V on at tt and at every supply at ss_hot, where the fast split
-is smallest. The fast read figure rises again from 1.2 to 1.32 V at both
-corners, because the offset sigma grows faster than the split. The write
+the same figure there. In fast mode the split against the offset sets the
+figure from 1.2 V on at tt and at every supply at ss_hot. The fast read
+figure rises again from 1.2 to 1.32 V at both corners, because the offset
+sigma grows faster than the split. The write
 figure falls with supply at both corners, because the cell's flip, helped by
 the kicked data line, shortens faster than the fast write pulse. Of these
 two corners, the worst figure is -97.6, a write at tt and 1.08 V.
