@@ -541,4 +541,8 @@ every edge from about 200 ps before DONE's rise. CE now reaches request
 sooner against DONE. Every edge from 111 ps before DONE's rise at ss_hot,
 and 122 ps at sf_cold, to about 300 ps after it was served, so the
 DONE-high window keeps every edge as before. An edge before DONE's rise
-comes within the cycle that it follows and is not served by design.
+comes within the cycle that it follows and is not served by design. With
+the faster trip and the bit slices of the same energy attempt, DONE rises
+later against CE, and the rerun of make held_edge on the final design
+served every edge from 204 ps before DONE's rise at ss_hot and 222 ps at
+sf_cold, the earliest edges that it places (runs/held_edge.txt).
