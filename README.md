@@ -97,7 +97,7 @@ The START to wordline stage is 1.139 ns at ss_hot against the plan's 0.9 ns, bec
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. On the final design (commits 35725c0 to 4b8dbcf, the same circuits): the held read right after a write in the same column (runs/held_read.txt, `make held_read`), served at ss_hot and sf_cold; the read edge moved across DONE's rise (runs/held_edge.txt, `make held_edge`); the all-one power-up of the routed control (runs/powerup_ones.txt), no error; and the read energy split by block (runs/energy_read_attempts.txt, attempt 6), with the control split cell by cell on the same control in runs/energy_control_r2_tt.txt. The write of both polarities is in runs/write_polarities.txt and the d_cosim messages in runs/cosim_warnings_tt.txt. The crossings of the ranges (runs/crossings.txt), the inverse and walking patterns (runs/patterns_tt.txt) and the energy split of runs/energy_blocks_tt.txt are records of earlier designs and were not rerun on this one.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.60 pJ against 2 pJ, six recorded attempts, the last with the control, the timing block and row decoder, and the bit slices each cut to its load once more) and the CI cost (494.2 core-minutes in the run of 91897ca against 200, and above the 461 of the timed run of eceada9, five recorded attempts, runs/ci_time.txt). The model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.60 pJ against 2 pJ, six recorded attempts, the last with the control, the timing block and row decoder, and the bit slices each cut to its load once more) and the CI cost (494.2 core-minutes in the run of 91897ca against 200, and above the 458.6 that eceada9 took when timed again on the same machine, five recorded attempts, runs/ci_time.txt). The model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
