@@ -196,6 +196,16 @@ split on the selected pair at SAE at 50%. The figures below come from the CI
 run of commit 91897ca, on the extracted array with the schematic periphery
 and the routed control in transistors.
 
+Every transistor split in this datasheet is the smallest of the four
+selected pairs in the access bench's read of word 0x3F (row 15, columns 3,
+7, 11 and 15). The other words of that row hold 0, so every neighbouring
+column discharges its BL. The drawn array runs the BLB lines of each
+mirrored pair of columns side by side, with no shield between them. A
+mirror column that reads the opposite value, as in a physical checkerboard,
+pulls the reference BLB down through that coupling and lowers the split.
+The checkerboard bench reads every word in that case, with no error in the
+CI run, but does not measure the split, and no bench does.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 16 16 16 16 20
@@ -456,7 +466,8 @@ temperature say so.
 The rows of the specification stand as follows in the CI run of commit
 91897ca, which runs the design of commit 35725c0. The source column uses
 the terms of section 9. The worst value is the worst over every
-corner that the row names, and sections 5.3 and 7.3 give each corner.
+corner that the row names, and sections 5.3 and 7.3 give each corner. The
+bitline split is that of the read named in section 4.2.
 
 .. list-table::
    :header-rows: 1
@@ -650,10 +661,16 @@ The read energy in fast mode at tt is 2.598 pJ from the supply charge of one
 read cycle, CE edge to CE edge, against the 2 pJ limit of the specification
 (CI run of commit 91897ca, extracted array). The bitline swing of the
 selected row at the read wordline's fall is 332.3 mV there. A deselected
-cycle with every address and data pin toggling takes 0.248 pJ in the same
-run. The read is split by block below (runs/energy_read_attempts.txt,
-attempt 6, the energy bench rerun with one supply a block on commit
-35725c0, whose total equals that of the CI run).
+cycle between two deselected cycles, with every address and data pin
+toggling, takes 0.248 pJ in the same run. The first deselected cycle after
+an access costs more, because its edge clears the registers to zero
+(section 3.3) and the row and column decoders follow them. So does a
+deselected cycle in which CSB falls for the next access, since the fall
+switches CSB's pin buffer, the CSB latch and the enable latches of the
+clock gates, and lets go of the clear. Neither was measured on this design.
+The read is split by block below (runs/energy_read_attempts.txt, attempt 6,
+the energy bench rerun with one supply a block on commit 35725c0, whose
+total equals that of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -753,7 +770,8 @@ amplifiers of the model bench at the corner's supply.
 
 Outside CI, the shortest benches ran at four crossings of the ranges that the
 corners do not cover (runs/crossings.txt). The access figures below are on
-the extracted array with the schematic periphery.
+the extracted array with the schematic periphery, and the split is that of
+the read named in section 4.2.
 
 .. list-table::
    :header-rows: 1
@@ -892,6 +910,8 @@ The model bench compares the model's fast mode access with the access run of
 the whole macro in transistors at the corner's own supply. The stages of both
 at tt and ss_hot are given below (model bench of the CI run of commit
 91897ca). The transistor stages are measured on the bench's own access run.
+Its split is that of word 0x3F with the neighbouring columns at 0
+(section 4.2), and the model leaves out the neighbours' data (section 7.2).
 
 .. list-table::
    :header-rows: 1

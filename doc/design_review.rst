@@ -11,11 +11,12 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the locked limits and the plan. They worked by reading and
 arithmetic. A second review of the plan, also by reading, added cases 13 to
-15. A review of the first whole macro, by reading and short runs, added
-cases 16 to 20, a review of the revised plan cases 21 to 25, and a review
-of the macro with its corners closed and its core drawn cases 26 to 32.
-Each finding is listed below with the test or run that covers it. A run
-named here is committed under ``runs/`` with the command that made it.
+15. A review of the first whole macro, by reading and short runs, added cases
+16 to 20, a review of the revised plan cases 21 to 25, a review of the macro
+with its corners closed and its core drawn cases 26 to 32, and a review of the
+documents case 33. Each finding is listed below with the test or run that
+covers it. A run named here is committed under ``runs/`` with the command that
+made it.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +281,8 @@ named here is committed under ``runs/`` with the command that made it.
        row drivers, the predecoder line stage, the precharge devices, the
        column mux PMOS and one PCHB driver are sized to their loads.
      - energy bench at tt, ``read_pj`` and ``idle_pj`` (a deselected cycle
-       with every address and data pin toggling); the split by supply
+       between deselected cycles, with every address and data pin
+       toggling); the split by supply
        before and after in runs/energy_control_tt.txt and
        runs/energy_core_tt.txt; the attempts in
        runs/energy_read_attempts.txt. The sixth attempt cut each part to its
@@ -348,3 +350,9 @@ named here is committed under ``runs/`` with the command that made it.
        after it at ss_hot, nor from 222.2 ps before to 298.7 ps after it at
        sf_cold (runs/held_edge.txt). The logic bench also places edges at
        and 50 ps after DONE's rise.
+   * - 33
+     - minor
+     - The documented split held only for word 0x3F with neighbouring
+       columns at 0, the deselected energy only between deselected cycles.
+     - Both statements narrowed to their data.
+     - None; no bench measures either other case.

@@ -40,7 +40,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit 91897ca (2
 
 The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors, with its flops and latches held at zero through the supply ramp. The invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
 
-The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. Its clock root is CE's pin buffer, and the flow buffers no port. A deselected cycle with every address and data pin toggling costs 0.25 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). A CE edge anywhere in the DONE-high window is held and served (runs/held_edge.txt).
+The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. Its clock root is CE's pin buffer, and the flow buffers no port. A deselected cycle between two deselected cycles, with every address and data pin toggling, costs 0.25 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). The first deselected cycle after an access costs more, because its edge clears the registers to zero and the decoders follow them. So does one in which CSB falls for the next access, since the fall switches CSB's pin buffer, the CSB latch and the clock gates' enable latches, and lets go of the clear. Neither was measured on this design. A CE edge anywhere in the DONE-high window is held and served (runs/held_edge.txt).
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
@@ -51,8 +51,8 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Checkerboard, margin mode | 0 errors, 256 bits | 0 errors, 256 bits | tt | extracted array | met |
 | Read access, fast | 4 ns | 3.226 ns | ss_hot | extracted array | met |
 | Read access, margin | 8 ns | 4.073 ns | ss_hot | extracted array | met |
-| Bitline split, fast | 100 mV | 263.3 mV | sf_cold | extracted array | met |
-| Bitline split, margin | 200 mV | 792.2 mV | sf_cold | extracted array | met |
+| Bitline split, fast | 100 mV | 263.3 mV | sf_cold, word 0x3F | extracted array | met |
+| Bitline split, margin | 200 mV | 792.2 mV | sf_cold, word 0x3F | extracted array | met |
 | Write margin, fast, 1.08 V, -40 C, both polarities | 0 ps | 868.4 ps | ff_cold | extracted array | met |
 | Critical charge | 12 fC | 23.76 fC | fs_hot | extracted cell | met |
 | Read SNM, lowest of 50 samples, 1.08 V, 125 C | 80 mV | 172.98 mV | fs_hot, sample 24 | extracted cell | met |
@@ -65,6 +65,8 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Routing and antenna violations | 0 | 0 | | routed control, OpenROAD | met |
 | Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.386 uA | ff_cold at 125 C | extracted array | met |
 | Critical charge (stretch) | 20 fC | 23.76 fC | fs_hot | extracted cell | met |
+
+The bitline split is that of the access bench's read of word 0x3F, whose row holds 0 in its other words, so that every neighbouring column discharges its BL. The drawn array runs the BLB lines of each mirrored pair of columns side by side. A mirror column that reads the opposite value, as in a physical checkerboard, pulls the reference BLB down through their coupling and lowers the split. The checkerboard bench reads every word in that case without error but does not measure the split, and no bench does (datasheet, section 4.2).
 
 The project's own rows, from the same run, are given below.
 
@@ -88,7 +90,7 @@ The benches also print the figures that the design review asks for. The ones bel
 | Wordline to replica wordline skew | -9.8 to -1.8 ps | every corner |
 | DONE's return after CE | 3.12 to 10.07 ns | ff_cold fast to ss_hot margin |
 | Bitline swing at the read wordline fall | 332.3 mV | tt |
-| Energy of a deselected cycle, every pin toggling | 0.248 pJ | tt |
+| Energy of a deselected cycle between deselected cycles, every pin toggling | 0.248 pJ | tt |
 | Write wordline pulse, fast, 1.08 V, -40 C | 1636 to 3152 ps | ff_cold to ss_hot |
 | Write flip, 1 over 0 and 0 over 1, wordline 50% to both nodes within 10% | 726 to 1300 ps | ff_cold to ss_hot at -40 C |
 | Precharge on after write driver off | 662 ps or more | ff_cold, -40 C, 1.08 V |
