@@ -1244,9 +1244,12 @@ holds the command that made it.
        macro and the one of the array were caught. Every figure of sections
        4.1 to 4.3, 5.2, 5.3, 5.5 (read and idle energy, bitline swing,
        leakage), 5.6, 7.3 and 7.4 comes from this run unless another record
-       is named.
-     - runs/ci_figures.txt for every figure by corner, runs/ci_run.log,
-       and runs/ci_time.txt for the cost by bench.
+       is named. The CI run of commit b4e6a5f, with the same circuits, gave
+       every figure again to the last digit in 1 h 30 min on another
+       machine of 8 cores (555.6 core-minutes).
+     - runs/ci_figures.txt for every figure by corner and runs/ci_run.log,
+       both of the run of b4e6a5f, and runs/ci_time.txt for the cost by
+       bench of both runs.
    * - Supply sweeps
      - ``signoff sim`` of the access and qcrit benches at 1.08, 1.2 and
        1.32 V on commit 94ecec5, before the margin write delay line was

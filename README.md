@@ -36,7 +36,7 @@ The array with its replica column is drawn (layout/core.py, doc/layout.rst) and 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operation and the timing of the macro in each mode, and every figure below by corner, each with its source and the run that made it.
 
-The figures below come from `bash .ci/run` on a clean clone of commit 91897ca (2026-12-24), kept whole in runs/ci_run.log, with every figure by corner in runs/ci_figures.txt and the cost by bench in runs/ci_time.txt. It took 1 h 19 min on 8 cores (494.2 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, exit status 0. Every row was met at every corner it names but the read energy, which is listed, and the four planted faults were caught.
+The figures below come from `bash .ci/run` on a clean clone of commit b4e6a5f (2026-12-24), kept whole in runs/ci_run.log, with every figure by corner in runs/ci_figures.txt and the cost by bench in runs/ci_time.txt. It took 1 h 30 min on 8 cores (555.6 core-minutes) and ended SIGNOFF PASS for the drawn array and SIGNOFF OPEN for the macro, exit status 0. Every row was met at every corner it names but the read energy, which is listed, and the four planted faults were caught. Its clone had no locked limits beside it, so it compared no lock; `signoff run CONFIG --only lock` on a clone beside them passed for both configurations. Commit b4e6a5f has the circuits of the CI run of commit 91897ca, which the datasheet cites, and every figure of the two runs is the same to the last digit.
 
 The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors, with its flops and latches held at zero through the supply ramp. The invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
 
@@ -99,7 +99,7 @@ The START to wordline stage is 1.139 ns at ss_hot against the plan's 0.9 ns, bec
 
 Records that are not part of CI are kept under `runs/`, each with the command that made it. On the final design (commits 35725c0 to 4b8dbcf, the same circuits): the held read right after a write in the same column (runs/held_read.txt, `make held_read`), served at ss_hot and sf_cold; the read edge moved across DONE's rise (runs/held_edge.txt, `make held_edge`); the all-one power-up of the routed control (runs/powerup_ones.txt), no error; and the read energy split by block (runs/energy_read_attempts.txt, attempt 6), with the control split cell by cell on the same control in runs/energy_control_r2_tt.txt. The write of both polarities is in runs/write_polarities.txt and the d_cosim messages in runs/cosim_warnings_tt.txt. The crossings of the ranges (runs/crossings.txt), the inverse and walking patterns (runs/patterns_tt.txt) and the energy split of runs/energy_blocks_tt.txt are records of earlier designs and were not rerun on this one.
 
-The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.60 pJ against 2 pJ, six recorded attempts, the last with the control, the timing block and row decoder, and the bit slices each cut to its load once more) and the CI cost (494.2 core-minutes in the run of 91897ca against 200, and above the 458.6 that eceada9 took when timed again on the same machine, five recorded attempts, runs/ci_time.txt). The model is described in section 7 of the datasheet.
+The open items, each with its reason, are listed in `signoff/pending` and printed by CI: the read energy (2.60 pJ against 2 pJ, six recorded attempts, the last with the control, the timing block and row decoder, and the bit slices each cut to its load once more) and the CI cost (555.6 core-minutes in the run of b4e6a5f against 200, below the 582.9 that the recorded commit eceada9 took on the same machine, five recorded attempts, runs/ci_time.txt). The model is described in section 7 of the datasheet.
 
 ## 3. Building and testing
 
