@@ -200,11 +200,12 @@ Every transistor split in this datasheet is the smallest of the four
 selected pairs in the access bench's read of word 0x3F (row 15, columns 3,
 7, 11 and 15). The other words of that row hold 0, so every neighbouring
 column discharges its BL. The drawn array runs the BLB lines of each
-mirrored pair of columns side by side, with no shield between them. A
-mirror column that reads the opposite value, as in a physical checkerboard,
-pulls the reference BLB down through that coupling and lowers the split.
-The checkerboard bench reads every word in that case, with no error in the
-CI run, but does not measure the split, and no bench does.
+mirrored pair of columns side by side, with no shield between them. Where
+a selected column reads 0, so that its BLB is the reference, and its mirror
+column holds 1, as in a physical checkerboard, the mirror's falling BLB
+pulls the reference down through that coupling and lowers the split. The
+checkerboard bench reads its 32 words of 0 in that case, with no error in
+the CI run, but does not measure the split, and no bench does.
 
 .. list-table::
    :header-rows: 1
@@ -667,7 +668,8 @@ an access costs more, because its edge clears the registers to zero
 (section 3.3) and the row and column decoders follow them. So does a
 deselected cycle in which CSB falls for the next access, since the fall
 switches CSB's pin buffer, the CSB latch and the enable latches of the
-clock gates, and lets go of the clear. Neither was measured on this design.
+selected-edge clock gates (and of the write gate before a write), and lets
+go of the clear. Neither was measured on this design.
 The read is split by block below (runs/energy_read_attempts.txt, attempt 6,
 the energy bench rerun with one supply a block on commit 35725c0, whose
 total equals that of the CI run).

@@ -40,7 +40,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit b4e6a5f (2
 
 The array is drawn and extracted, so every whole-macro bench runs the extracted array with the schematic periphery (xschem leaves and hand-written SPICE above them), and the critical charge and read SNM run on the extracted bit cell (the schematic cell's lowest SNM, 176.21 mV, is in runs/snm_schematic.txt). The access, write, energy and model benches run the routed control as kit transistors, with its flops and latches held at zero through the supply ramp. The invariants and checkerboard benches run it through d_cosim with the delay of the routed control's CE to START at ss_hot, at reltol 2e-3 and a charge tolerance of 3e-14 C (runs/functional_tolerance.txt).
 
-The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. Its clock root is CE's pin buffer, and the flow buffers no port. A deselected cycle between two deselected cycles, with every address and data pin toggling, costs 0.25 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). The first deselected cycle after an access costs more, because its edge clears the registers to zero and the decoders follow them. So does one in which CSB falls for the next access, since the fall switches CSB's pin buffer, the CSB latch and the clock gates' enable latches, and lets go of the clear. Neither was measured on this design. A CE edge anywhere in the DONE-high window is held and served (runs/held_edge.txt).
+The control clocks its address, mode and write enable registers through clock gates that pass selected edges only, and its data registers through one that passes write edges only. Its clock root is CE's pin buffer, and the flow buffers no port. A deselected cycle between two deselected cycles, with every address and data pin toggling, costs 0.25 pJ, against 1.69 pJ with every register clocked at every edge (runs/energy_idle_tt.txt). The first deselected cycle after an access costs more, because its edge clears the registers to zero and the decoders follow them. So does one in which CSB falls for the next access, since the fall switches CSB's pin buffer, the CSB latch and the enable latches of the selected-edge clock gates (and of the write gate before a write), and lets go of the clear. Neither was measured on this design. A CE edge anywhere in the DONE-high window is held and served (runs/held_edge.txt).
 
 The rows of the specification stand as follows. A source of extracted array means the extracted array with the schematic periphery, which `signoff` reports as met on the schematic, since part of the circuit is not drawn.
 
@@ -66,7 +66,7 @@ The rows of the specification stand as follows. A source of extracted array mean
 | Standby leakage, ff, 1.32 V, 125 C (stretch) | 5 uA | 2.386 uA | ff_cold at 125 C | extracted array | met |
 | Critical charge (stretch) | 20 fC | 23.76 fC | fs_hot | extracted cell | met |
 
-The bitline split is that of the access bench's read of word 0x3F, whose row holds 0 in its other words, so that every neighbouring column discharges its BL. The drawn array runs the BLB lines of each mirrored pair of columns side by side. A mirror column that reads the opposite value, as in a physical checkerboard, pulls the reference BLB down through their coupling and lowers the split. The checkerboard bench reads every word in that case without error but does not measure the split, and no bench does (datasheet, section 4.2).
+The bitline split is that of the access bench's read of word 0x3F, whose row holds 0 in its other words, so that every neighbouring column discharges its BL. The drawn array runs the BLB lines of each mirrored pair of columns side by side. Where a selected column reads 0, so that its BLB is the reference, and its mirror column holds 1, as in a physical checkerboard, the mirror's falling BLB pulls the reference down through that coupling and lowers the split. The checkerboard bench reads its 32 words of 0 in that case without error but does not measure the split, and no bench does (datasheet, section 4.2).
 
 The project's own rows, from the same run, are given below.
 
